@@ -1,9 +1,5 @@
 * bench fixture around hake_channel: supplies, clock, electrode, lines and controller
 
-* The gates' femtocoulomb charges set the default time step at every edge. A charge tolerance
-* three times the default halves the run time and moves the charge step at ss_cold by 0.2 to 0.3 fF.
-.options klu chgtol=3e-14
-
 * supply ramp: VREF and VDC rise in proportion with VDD and never pass it
 .param t_ramp=4u t_clk=5u t_rstn=8u
 vsup vdd_s 0 pwl(0 0 {t_ramp} {vdd})
