@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clock and reset inputs} 0 -160 0 0 0.25 0.25 {}
+T {clock inputs} 0 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=CLKB}
@@ -25,26 +25,6 @@ C {lab_pin.sym} 220 70 0 0 {name=l13 lab=CLKI}
 C {lab_pin.sym} 220 130 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 180 100 0 0 {name=l15 lab=CLKB}
 C {lab_pin.sym} 220 100 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 420 30 0 0 {name=l18 lab=RB0}
-C {lab_pin.sym} 380 0 0 0 {name=l19 lab=INTRST}
-C {lab_pin.sym} 420 0 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 70 0 0 {name=l21 lab=RB0}
-C {lab_pin.sym} 420 130 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 380 100 0 0 {name=l23 lab=INTRST}
-C {lab_pin.sym} 420 100 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l26 lab=RST}
-C {lab_pin.sym} 580 0 0 0 {name=l27 lab=RB0}
-C {lab_pin.sym} 620 0 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 70 0 0 {name=l29 lab=RST}
-C {lab_pin.sym} 620 130 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 580 100 0 0 {name=l31 lab=RB0}
-C {lab_pin.sym} 620 100 0 0 {name=l32 lab=VSS}
 T {non-overlap: each phase rises only once the other, delayed, has fallen} 0 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
@@ -201,7 +181,7 @@ C {lab_pin.sym} 620 800 0 0 {name=l150 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M36 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=l151 lab=NI1}
 C {lab_pin.sym} 620 930 0 0 {name=l152 lab=I1}
-C {lab_pin.sym} 580 900 0 0 {name=l153 lab=RST}
+C {lab_pin.sym} 580 900 0 0 {name=l153 lab=SL}
 C {lab_pin.sym} 620 900 0 0 {name=l154 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M37 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l155 lab=I1}
@@ -211,7 +191,7 @@ C {lab_pin.sym} 620 1000 0 0 {name=l158 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1000 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 970 0 0 {name=l159 lab=I1}
 C {lab_pin.sym} 740 1030 0 0 {name=l160 lab=VSS}
-C {lab_pin.sym} 700 1000 0 0 {name=l161 lab=RST}
+C {lab_pin.sym} 700 1000 0 0 {name=l161 lab=SL}
 C {lab_pin.sym} 740 1000 0 0 {name=l162 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 800 0 0 {name=M39 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l163 lab=VDD}
@@ -221,7 +201,7 @@ C {lab_pin.sym} 920 800 0 0 {name=l166 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M40 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 870 0 0 {name=l167 lab=NI2}
 C {lab_pin.sym} 920 930 0 0 {name=l168 lab=I2}
-C {lab_pin.sym} 880 900 0 0 {name=l169 lab=RST}
+C {lab_pin.sym} 880 900 0 0 {name=l169 lab=R}
 C {lab_pin.sym} 920 900 0 0 {name=l170 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l171 lab=I2}
@@ -231,7 +211,7 @@ C {lab_pin.sym} 920 1000 0 0 {name=l174 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 1000 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 0 {name=l175 lab=I2}
 C {lab_pin.sym} 1040 1030 0 0 {name=l176 lab=VSS}
-C {lab_pin.sym} 1000 1000 0 0 {name=l177 lab=RST}
+C {lab_pin.sym} 1000 1000 0 0 {name=l177 lab=R}
 C {lab_pin.sym} 1040 1000 0 0 {name=l178 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l179 lab=VDD}
@@ -243,58 +223,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l183 lab=I2B}
 C {lab_pin.sym} 1220 930 0 0 {name=l184 lab=VSS}
 C {lab_pin.sym} 1180 900 0 0 {name=l185 lab=I2}
 C {lab_pin.sym} 1220 900 0 0 {name=l186 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 1420 830 0 0 {name=l188 lab=NV2}
-C {lab_pin.sym} 1380 800 0 0 {name=l189 lab=PHI2}
-C {lab_pin.sym} 1420 800 0 0 {name=l190 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 870 0 0 {name=l191 lab=NV2}
-C {lab_pin.sym} 1420 930 0 0 {name=l192 lab=V2B}
-C {lab_pin.sym} 1380 900 0 0 {name=l193 lab=RST}
-C {lab_pin.sym} 1420 900 0 0 {name=l194 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 0 {name=l195 lab=V2B}
-C {lab_pin.sym} 1420 1030 0 0 {name=l196 lab=VSS}
-C {lab_pin.sym} 1380 1000 0 0 {name=l197 lab=PHI2}
-C {lab_pin.sym} 1420 1000 0 0 {name=l198 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1000 0 0 {name=M48 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 970 0 0 {name=l199 lab=V2B}
-C {lab_pin.sym} 1540 1030 0 0 {name=l200 lab=VSS}
-C {lab_pin.sym} 1500 1000 0 0 {name=l201 lab=RST}
-C {lab_pin.sym} 1540 1000 0 0 {name=l202 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=M49 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 770 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 1720 830 0 0 {name=l204 lab=V2}
-C {lab_pin.sym} 1680 800 0 0 {name=l205 lab=V2B}
-C {lab_pin.sym} 1720 800 0 0 {name=l206 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 900 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 870 0 0 {name=l207 lab=V2}
-C {lab_pin.sym} 1720 930 0 0 {name=l208 lab=VSS}
-C {lab_pin.sym} 1680 900 0 0 {name=l209 lab=V2B}
-C {lab_pin.sym} 1720 900 0 0 {name=l210 lab=VSS}
-T {unity-gain reset} 1900 690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 800 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 770 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} 1920 830 0 0 {name=l212 lab=RB}
-C {lab_pin.sym} 1880 800 0 0 {name=l213 lab=RST}
-C {lab_pin.sym} 1920 800 0 0 {name=l214 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 900 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 870 0 0 {name=l215 lab=RB}
-C {lab_pin.sym} 1920 930 0 0 {name=l216 lab=VSS}
-C {lab_pin.sym} 1880 900 0 0 {name=l217 lab=RST}
-C {lab_pin.sym} 1920 900 0 0 {name=l218 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 800 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 2120 830 0 0 {name=l220 lab=R}
-C {lab_pin.sym} 2080 800 0 0 {name=l221 lab=RB}
-C {lab_pin.sym} 2120 800 0 0 {name=l222 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 0 {name=l223 lab=R}
-C {lab_pin.sym} 2120 930 0 0 {name=l224 lab=VSS}
-C {lab_pin.sym} 2080 900 0 0 {name=l225 lab=RB}
-C {lab_pin.sym} 2120 900 0 0 {name=l226 lab=VSS}
-T {drive phases: DP1 = phi1 or reset, DP2 = phi2 and not reset; TX, array and feedback plates} 0 1090 0 0 0.25 0.25 {}
+T {drive phases: DP1 = phi1 or (reset and not DP2), DP2 = phi2 and not reset; TX, array and feedback plates} 0 1090 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l227 lab=VDD}
 C {lab_pin.sym} 20 1230 0 0 {name=l228 lab=ND1}
@@ -303,7 +232,7 @@ C {lab_pin.sym} 20 1200 0 0 {name=l230 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M56 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l231 lab=ND1}
 C {lab_pin.sym} 20 1330 0 0 {name=l232 lab=DP1BX}
-C {lab_pin.sym} -20 1300 0 0 {name=l233 lab=RST}
+C {lab_pin.sym} -20 1300 0 0 {name=l233 lab=R}
 C {lab_pin.sym} 20 1300 0 0 {name=l234 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l235 lab=DP1BX}
@@ -312,8 +241,8 @@ C {lab_pin.sym} -20 1400 0 0 {name=l237 lab=PHI1L}
 C {lab_pin.sym} 20 1400 0 0 {name=l238 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 120 1400 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 1370 0 0 {name=l239 lab=DP1BX}
-C {lab_pin.sym} 140 1430 0 0 {name=l240 lab=VSS}
-C {lab_pin.sym} 100 1400 0 0 {name=l241 lab=RST}
+C {lab_pin.sym} 140 1430 0 0 {name=l240 lab=NR1}
+C {lab_pin.sym} 100 1400 0 0 {name=l241 lab=R}
 C {lab_pin.sym} 140 1400 0 0 {name=l242 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M59 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l243 lab=VDD}
@@ -509,14 +438,14 @@ C {lab_pin.sym} 520 2170 0 0 {name=l391 lab=STROBE}
 C {lab_pin.sym} 520 2230 0 0 {name=l392 lab=VSS}
 C {lab_pin.sym} 480 2200 0 0 {name=l393 lab=STB1}
 C {lab_pin.sym} 520 2200 0 0 {name=l394 lab=VSS}
-T {set latch: INTRST taken while phase 2 is high, so the strobe that ends the reset cycle reads one} 900 2000 0 0 0.25 0.25 {}
+T {set latch: R taken while phase 2 is high, so the strobe that ends the INTRST cycle reads one} 900 2000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2100 0 0 {name=M97 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2070 0 0 {name=l395 lab=RST}
+C {lab_pin.sym} 920 2070 0 0 {name=l395 lab=R}
 C {lab_pin.sym} 920 2130 0 0 {name=l396 lab=SL}
 C {lab_pin.sym} 880 2100 0 0 {name=l397 lab=PHI2}
 C {lab_pin.sym} 920 2100 0 0 {name=l398 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 2100 0 0 {name=M98 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 2070 0 0 {name=l399 lab=RST}
+C {lab_pin.sym} 1040 2070 0 0 {name=l399 lab=R}
 C {lab_pin.sym} 1040 2130 0 0 {name=l400 lab=SL}
 C {lab_pin.sym} 1000 2100 0 0 {name=l401 lab=PHI2B}
 C {lab_pin.sym} 1040 2100 0 0 {name=l402 lab=VDD}
@@ -550,6 +479,105 @@ C {lab_pin.sym} 1740 2070 0 0 {name=l423 lab=SLF}
 C {lab_pin.sym} 1740 2130 0 0 {name=l424 lab=SL}
 C {lab_pin.sym} 1700 2100 0 0 {name=l425 lab=PHI2}
 C {lab_pin.sym} 1740 2100 0 0 {name=l426 lab=VDD}
+T {reset: INTRST sampled at the falling clock edge, so R moves only in the gap before phase 2} 400 -160 0 0 0.25 0.25 {}
+T {master, open in phase 1: dynamic, since INTRST equals the stored level while it floats} 400 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l427 lab=RM}
+C {lab_pin.sym} 380 100 0 0 {name=l428 lab=PHI1M}
+C {lab_pin.sym} 420 130 0 0 {name=l429 lab=INTRST}
+C {lab_pin.sym} 420 100 0 0 {name=l430 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l431 lab=RM}
+C {lab_pin.sym} 380 0 0 0 {name=l432 lab=PHI1N}
+C {lab_pin.sym} 420 -30 0 0 {name=l433 lab=INTRST}
+C {lab_pin.sym} 420 0 0 0 {name=l434 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 30 0 0 {name=l435 lab=RMB}
+C {lab_pin.sym} 580 0 0 0 {name=l436 lab=RM}
+C {lab_pin.sym} 620 -30 0 0 {name=l437 lab=VDD}
+C {lab_pin.sym} 620 0 0 0 {name=l438 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 70 0 0 {name=l439 lab=RMB}
+C {lab_pin.sym} 580 100 0 0 {name=l440 lab=RM}
+C {lab_pin.sym} 620 130 0 0 {name=l441 lab=VSS}
+C {lab_pin.sym} 620 100 0 0 {name=l442 lab=VSS}
+T {minimum: one gate load} 400 170 0 0 0.2 0.2 {}
+T {slave, open while CLK is low} 800 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l443 lab=RSB}
+C {lab_pin.sym} 780 100 0 0 {name=l444 lab=CLKB}
+C {lab_pin.sym} 820 130 0 0 {name=l445 lab=RMB}
+C {lab_pin.sym} 820 100 0 0 {name=l446 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 0 {name=l447 lab=RSB}
+C {lab_pin.sym} 780 0 0 0 {name=l448 lab=CLKI}
+C {lab_pin.sym} 820 -30 0 0 {name=l449 lab=RMB}
+C {lab_pin.sym} 820 0 0 0 {name=l450 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 0 {name=l451 lab=R}
+C {lab_pin.sym} 980 0 0 0 {name=l452 lab=RSB}
+C {lab_pin.sym} 1020 -30 0 0 {name=l453 lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l454 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 0 {name=l455 lab=R}
+C {lab_pin.sym} 980 100 0 0 {name=l456 lab=RSB}
+C {lab_pin.sym} 1020 130 0 0 {name=l457 lab=VSS}
+C {lab_pin.sym} 1020 100 0 0 {name=l458 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l459 lab=RSF}
+C {lab_pin.sym} 1180 0 0 0 {name=l460 lab=R}
+C {lab_pin.sym} 1220 -30 0 0 {name=l461 lab=VDD}
+C {lab_pin.sym} 1220 0 0 0 {name=l462 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l463 lab=RSF}
+C {lab_pin.sym} 1180 100 0 0 {name=l464 lab=R}
+C {lab_pin.sym} 1220 130 0 0 {name=l465 lab=VSS}
+C {lab_pin.sym} 1220 100 0 0 {name=l466 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M106 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 0 {name=l467 lab=RSB}
+C {lab_pin.sym} 1380 0 0 0 {name=l468 lab=CLKB}
+C {lab_pin.sym} 1420 -30 0 0 {name=l469 lab=RSF}
+C {lab_pin.sym} 1420 0 0 0 {name=l470 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M105 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 0 {name=l471 lab=RSB}
+C {lab_pin.sym} 1380 100 0 0 {name=l472 lab=CLKI}
+C {lab_pin.sym} 1420 130 0 0 {name=l473 lab=RSF}
+C {lab_pin.sym} 1420 100 0 0 {name=l474 lab=VSS}
+T {slave gates and feedback minimum: one inverter load} 800 170 0 0 0.2 0.2 {}
+T {R driver at twice minimum: eight reset switches and five gates here} 1000 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=M45 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 830 0 0 {name=l475 lab=V2}
+C {lab_pin.sym} 1380 800 0 0 {name=l476 lab=PHI2B}
+C {lab_pin.sym} 1420 770 0 0 {name=l477 lab=VDD}
+C {lab_pin.sym} 1420 800 0 0 {name=l478 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 800 0 0 {name=M46 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 830 0 0 {name=l479 lab=V2}
+C {lab_pin.sym} 1500 800 0 0 {name=l480 lab=RSB}
+C {lab_pin.sym} 1540 770 0 0 {name=l481 lab=VDD}
+C {lab_pin.sym} 1540 800 0 0 {name=l482 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=M47 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 0 {name=l483 lab=V2}
+C {lab_pin.sym} 1380 1000 0 0 {name=l484 lab=PHI2B}
+C {lab_pin.sym} 1420 1030 0 0 {name=l485 lab=NV2}
+C {lab_pin.sym} 1420 1000 0 0 {name=l486 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1000 0 0 {name=M48 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 970 0 0 {name=l487 lab=NV2}
+C {lab_pin.sym} 1500 1000 0 0 {name=l488 lab=RSB}
+C {lab_pin.sym} 1540 1030 0 0 {name=l489 lab=VSS}
+C {lab_pin.sym} 1540 1000 0 0 {name=l490 lab=VSS}
+T {V2: sixteen switch gates, so the stack is as strong as a 1.68/0.84 inverter} 1400 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 1300 0 0 {name=M107 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 1330 0 0 {name=l491 lab=DP1BX}
+C {lab_pin.sym} 100 1300 0 0 {name=l492 lab=DP2B}
+C {lab_pin.sym} 140 1270 0 0 {name=l493 lab=ND1}
+C {lab_pin.sym} 140 1300 0 0 {name=l494 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1400 0 0 {name=M108 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1370 0 0 {name=l495 lab=NR1}
+C {lab_pin.sym} 220 1400 0 0 {name=l496 lab=DP2B}
+C {lab_pin.sym} 260 1430 0 0 {name=l497 lab=VSS}
+C {lab_pin.sym} 260 1400 0 0 {name=l498 lab=VSS}
+T {minimum, as the rest of the gate} 120 1450 0 0 0.2 0.2 {}
+T {I1 takes its reset term from the set latch, which moves only at the start of phase 2, so I1 cannot pulse as the reset ends} 0 720 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=CLK}

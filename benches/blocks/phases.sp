@@ -1,4 +1,4 @@
-hake_phases: gaps, switch order, strobe and SETB placement, supply current
+hake_phases: gaps, switch order, strobe and SETB placement, reset window, supply current
 
 vsupply vdd 0 {vdd}
 
@@ -35,20 +35,24 @@ cfbdn fbdn 0 5f
 cstrobe strobe 0 30f
 csetb setb 0 10f
 
+* TX switches counted as on 0.2 V past their sources (VREF for the PMOS, VDC for the NMOS)
+.csparam tx_pmos_on={vref - 0.2}
+.csparam tx_nmos_on={vdc + 0.2}
+
 .control
-tran 0.1n 7u
+tran 0.1n 6u
 let half = {vdd}/2
+
 * gaps in cycle 2: drive phases and integrator switches
-meas tran dp2_fall when v(dp2)=half fall=1 from=2u
-meas tran dp1_rise when v(dp1)=half rise=1 from=2u
-meas tran dp1_fall when v(dp1)=half fall=1 from=2.5u
-meas tran dp2_rise when v(dp2)=half rise=1 from=2.5u
-meas tran i1_fall when v(i1)=half fall=1 from=2.5u
-meas tran v2_fall when v(v2)=half fall=1 from=2u
-meas tran v2_rise when v(v2)=half rise=1 from=2.5u
-meas tran i1_rise when v(i1)=half rise=1 from=2u
-meas tran strobe_rise when v(strobe)=half rise=1 from=2u
-meas tran strobe_fall when v(strobe)=half fall=1 from=2u
+meas tran dp2_fall when v(dp2)=half fall=1 from=2u > /dev/null
+meas tran dp1_rise when v(dp1)=half rise=1 from=2u > /dev/null
+meas tran dp1_fall when v(dp1)=half fall=1 from=2.5u > /dev/null
+meas tran dp2_rise when v(dp2)=half rise=1 from=2.5u > /dev/null
+meas tran i1_fall when v(i1)=half fall=1 from=2.5u > /dev/null
+meas tran v2_fall when v(v2)=half fall=1 from=2u > /dev/null
+meas tran v2_rise when v(v2)=half rise=1 from=2.5u > /dev/null
+meas tran strobe_rise when v(strobe)=half rise=1 from=2u > /dev/null
+meas tran strobe_fall when v(strobe)=half fall=1 from=2u > /dev/null
 let gap21_ns = (dp1_rise - dp2_fall)*1e9
 let gap12_ns = (dp2_rise - dp1_fall)*1e9
 let order1_ns = (dp1_fall - i1_fall)*1e9
@@ -61,25 +65,50 @@ echo "order1_ns = $&order1_ns"
 echo "order2_ns = $&order2_ns"
 echo "strobe_after_ns = $&strobe_after_ns"
 echo "strobe_clear_ns = $&strobe_clear_ns"
+
 * SETB low from phase 2 of the reset cycle to phase 2 of the next
-meas tran set_on when v(setb)=half fall=1 from=4u
-meas tran set_off when v(setb)=half rise=1 from=4u
+meas tran set_on when v(setb)=half fall=1 from=4u > /dev/null
+meas tran set_off when v(setb)=half rise=1 from=4u > /dev/null
 let set_on_ns = (set_on - 4u)*1e9
 let set_off_ns = (set_off - 5u)*1e9
 echo "set_on_ns = $&set_on_ns"
 echo "set_off_ns = $&set_off_ns"
-* reset cycle holds the drives in phase 1 and R high
-meas tran r_min min v(r) from=4.03u to=5.0u
-meas tran dp2_reset max v(dp2) from=4.03u to=5.0u
-meas tran dp1_reset min v(dp1) from=4.03u to=5.0u
+
+* R follows INTRST sampled on the falling edge, and settles before PHI2 opens the set latch
+meas tran clock_fall when v(clk)=half fall=1 from=4.4u > /dev/null
+meas tran phi2_rise when v(xdut.phi2)=half rise=1 from=4.4u > /dev/null
+meas tran r_rise when v(r)=half rise=1 from=4u > /dev/null
+let r_delay_ns = (r_rise - clock_fall)*1e9
+let r_lead_ns = (phi2_rise - r_rise)*1e9
+echo "r_delay_ns = $&r_delay_ns"
+echo "r_lead_ns = $&r_lead_ns"
+
+* the reset holds R high and the drives at their phase-1 levels until the next falling edge
+meas tran r_min min v(r) from=4.52u to=5.5u > /dev/null
+meas tran dp2_reset max v(dp2) from=4.1u to=5.5u > /dev/null
+meas tran dp1_reset min v(dp1) from=4.05u to=5.5u > /dev/null
+meas tran i1_reset max v(i1) from=4.52u to=5.6u > /dev/null
 echo "r_min_v = $&r_min"
 echo "dp2_reset_v = $&dp2_reset"
 echo "dp1_reset_v = $&dp1_reset"
-* feedback plate: both switches never on together
+echo "i1_reset_v = $&i1_reset"
+
+* leaving the reset, R and V2 open before DP1 releases the plates
+meas tran r_fall when v(r)=half fall=1 from=5.4u > /dev/null
+meas tran v2_exit when v(v2)=half fall=1 from=5.4u > /dev/null
+meas tran dp1_exit when v(dp1)=half fall=1 from=5.4u > /dev/null
+let order_reset_ns = (dp1_exit - max(r_fall, v2_exit))*1e9
+echo "order_reset_ns = $&order_reset_ns"
+
+* feedback plate and TX: both switches never on together
 let overlap = (v(fbdn) gt half) * (v(fbupb) lt half)
 let fb_overlap = vecmax(overlap)
 echo "fb_overlap = $&fb_overlap"
-meas tran idd avg i(vsupply) from=1u to=4u
+let tx_both = (v(dp1b) lt tx_pmos_on) * (v(dp2) gt tx_nmos_on)
+let tx_overlap = vecmax(tx_both)
+echo "tx_overlap = $&tx_overlap"
+
+meas tran idd avg i(vsupply) from=1u to=4u > /dev/null
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
 .endc
