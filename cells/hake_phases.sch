@@ -479,8 +479,8 @@ C {lab_pin.sym} 1740 2070 0 0 {name=l423 lab=SLF}
 C {lab_pin.sym} 1740 2130 0 0 {name=l424 lab=SL}
 C {lab_pin.sym} 1700 2100 0 0 {name=l425 lab=PHI2}
 C {lab_pin.sym} 1740 2100 0 0 {name=l426 lab=VDD}
-T {reset: INTRST sampled at the falling clock edge, so R moves only in the gap before phase 2} 400 -160 0 0 0.25 0.25 {}
-T {master, open in phase 1: dynamic, since INTRST equals the stored level while it floats} 400 -130 0 0 0.2 0.2 {}
+T {INTRST resampled on the falling clock edge, so R moves only in the gap before phase 2} 400 -160 0 0 0.25 0.25 {}
+T {master open in phase 1 and dynamic, since INTRST equals its stored level except in the gap after the rising edge} 400 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l427 lab=RM}
 C {lab_pin.sym} 380 100 0 0 {name=l428 lab=PHI1M}
@@ -501,7 +501,7 @@ C {lab_pin.sym} 620 70 0 0 {name=l439 lab=RMB}
 C {lab_pin.sym} 580 100 0 0 {name=l440 lab=RM}
 C {lab_pin.sym} 620 130 0 0 {name=l441 lab=VSS}
 C {lab_pin.sym} 620 100 0 0 {name=l442 lab=VSS}
-T {minimum: one gate load} 400 170 0 0 0.2 0.2 {}
+T {minimum, one gate load each} 400 170 0 0 0.2 0.2 {}
 T {slave, open while CLK is low} 800 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l443 lab=RSB}
@@ -543,8 +543,8 @@ C {lab_pin.sym} 1420 70 0 0 {name=l471 lab=RSB}
 C {lab_pin.sym} 1380 100 0 0 {name=l472 lab=CLKI}
 C {lab_pin.sym} 1420 130 0 0 {name=l473 lab=RSF}
 C {lab_pin.sym} 1420 100 0 0 {name=l474 lab=VSS}
-T {slave gates and feedback minimum: one inverter load} 800 170 0 0 0.2 0.2 {}
-T {R driver at twice minimum: eight reset switches and five gates here} 1000 200 0 0 0.2 0.2 {}
+T {slave gates and feedback at minimum, one inverter load} 800 170 0 0 0.2 0.2 {}
+T {R driver at twice minimum for the eight reset switches and four loads inside} 1000 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=M45 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 830 0 0 {name=l475 lab=V2}
 C {lab_pin.sym} 1380 800 0 0 {name=l476 lab=PHI2B}
@@ -565,7 +565,7 @@ C {lab_pin.sym} 1540 970 0 0 {name=l487 lab=NV2}
 C {lab_pin.sym} 1500 1000 0 0 {name=l488 lab=RSB}
 C {lab_pin.sym} 1540 1030 0 0 {name=l489 lab=VSS}
 C {lab_pin.sym} 1540 1000 0 0 {name=l490 lab=VSS}
-T {V2: sixteen switch gates, so the stack is as strong as a 1.68/0.84 inverter} 1400 690 0 0 0.2 0.2 {}
+T {V2 NAND drives sixteen switch gates, with its stack as strong as a 1.68/0.84 inverter} 1400 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 1300 0 0 {name=M107 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 1330 0 0 {name=l491 lab=DP1BX}
 C {lab_pin.sym} 100 1300 0 0 {name=l492 lab=DP2B}
@@ -576,7 +576,7 @@ C {lab_pin.sym} 260 1370 0 0 {name=l495 lab=NR1}
 C {lab_pin.sym} 220 1400 0 0 {name=l496 lab=DP2B}
 C {lab_pin.sym} 260 1430 0 0 {name=l497 lab=VSS}
 C {lab_pin.sym} 260 1400 0 0 {name=l498 lab=VSS}
-T {minimum, as the rest of the gate} 120 1450 0 0 0.2 0.2 {}
+T {the reset term waits for DP2 to fall, so the TX switches never conduct together; minimum, as the rest of the gate} 120 1450 0 0 0.2 0.2 {}
 T {I1 takes its reset term from the set latch, which moves only at the start of phase 2, so I1 cannot pulse as the reset ends} 0 720 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=VSS}
