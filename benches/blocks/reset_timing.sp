@@ -9,7 +9,8 @@ cclock clk 0 30f
 
 * INTRST: one cycle high in every second cycle from cycle 2, with a 0.1 ns edge through 1 kOhm.
 * Its period is the step longer than two clock cycles, so case k arrives k steps after the
-* clock edge, from 0 to 5 ns.
+* clock edge, from 0 to 5 ns. The first edge starts 0.485 ns in, so that its 50 % point at the
+* pin meets the clock's, which lies 0.5 ns into a 1 ns ramp behind 30 ps of RC.
 .param step=0.1n cases=51
 .csparam cases={cases}
 vreset reset_source 0 pulse(0 {vdd} {2u + 0.485n} 0.1n 0.1n {1u - 0.1n} {2u + step})
