@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean
+.PHONY: all netlists rtl channel cal mc unit test clean extract
 .DELETE_ON_ERROR:
 all: netlists rtl
 
@@ -70,6 +70,46 @@ unit:
 
 test: unit netlists rtl
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+# integrator layout: drawing, Magic's and KLayout's DRC, netgen LVS and the extracted netlist
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+
+extract: $(LAYOUT)/hake_integrator.lvs.report $(LAYOUT)/drc_klayout.lyrdb
+
+$(LAYOUT)/hake_integrator.gds: layout/hake_integrator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) layout/hake_integrator.tcl < /dev/null > $(@D)/draw.log 2>&1
+	@test -s $@ || { cat $(@D)/draw.log; echo "no GDS written"; exit 1; }
+
+# the schematic for LVS: the estimated wire loads are left out, because the layout brings its own
+$(LAYOUT)/hake_integrator.spice: build/netlist/hake_amp.spice spice/hake_integrator.spice
+	@mkdir -p $(@D)
+	{ cat build/netlist/hake_amp.spice; sed '/^cw_/d' spice/hake_integrator.spice; } > $@
+
+$(LAYOUT)/hake_integrator.pex.spice $(LAYOUT)/hake_integrator.lvs.spice &: $(LAYOUT)/hake_integrator.gds layout/check.tcl
+	$(MAGIC) layout/check.tcl < /dev/null > $(LAYOUT)/check.log 2>&1 || { grep -v '^Diagnostic' $(LAYOUT)/check.log | tail -20; cat $(LAYOUT)/drc_magic.txt; exit 1; }
+	@grep 'magic drc' $(LAYOUT)/check.log
+
+# one thread, as the kit notes ask; every marker in the report is an error
+$(LAYOUT)/drc_klayout.lyrdb: $(LAYOUT)/hake_integrator.gds
+	cd $(LAYOUT) && klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+	  -rd input=hake_integrator.gds -rd report=drc_klayout.lyrdb -rd topcell=hake_integrator \
+	  -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > drc_klayout.log 2>&1
+	@items=$$(grep -c '<item>' $@); echo "klayout drc: $$items errors"; test "$$items" -eq 0
+
+# netgen 1.5 keeps dummies whose terminals are all on one net, so they are dropped
+# from the layout's netlist before the match
+$(LAYOUT)/hake_integrator.lvs.report: $(LAYOUT)/hake_integrator.lvs.spice $(LAYOUT)/hake_integrator.spice
+	awk '/^X/ { for (i = 2; i <= NF && $$i !~ /^sky130_fd_pr__/; i++) ; \
+	    shorted = 1; for (j = 3; j < i; j++) if ($$j != $$2) shorted = 0; \
+	    if (shorted && i > 3) next } { print }' $(LAYOUT)/hake_integrator.lvs.spice > $(LAYOUT)/hake_integrator.lvs_active.spice
+	cd $(LAYOUT) && netgen -batch lvs "hake_integrator.lvs_active.spice hake_integrator" "hake_integrator.spice hake_integrator" \
+	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl hake_integrator.lvs.out > netgen.log 2>&1
+	@grep -q 'Final result: Circuits match uniquely' $(LAYOUT)/hake_integrator.lvs.out || { tail -40 $(LAYOUT)/hake_integrator.lvs.out; exit 1; }
+	@cp $(LAYOUT)/hake_integrator.lvs.out $@
+	@echo "netgen lvs: circuits match uniquely"
 
 clean:
 	rm -rf build
