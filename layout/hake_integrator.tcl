@@ -391,15 +391,19 @@ set y_clock_v2 [expr {$y_n1 + 8.8}]
 set y_jog_f2 [expr {$y_n1 + 9.8}]
 set y_caps [expr {$y_n1 + 11.1}]
 
+# Switch fingers have their gate contact on the upper side only, so nothing of
+# the clock lies beside the drops to G. Without the lower contact the kit's cell
+# is no longer centred on its channel, which sits lift um below the cell origin.
+set switch_lift(nfet) 0.155
+set switch_lift(pfet) 0.18
+
 proc switch_group {x count drain source} {
-    global y_switch switch_pitch y_bar_vtrip y_bar_plate track_y
+    global y_switch switch_pitch y_bar_vtrip y_bar_plate track_y switch_lift
     set xs {}
-    set cell [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0]
+    set cell [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
     for {set i 0} {$i < $count} {incr i} {
         set xc [expr {$x + $i * $switch_pitch}]
-        place $cell $xc $y_switch
-        # the unused lower gate contact needs more m1 to meet the minimum area
-        rect m1 [expr {$xc - 0.145}] [expr {$y_switch - 0.8}] [expr {$xc + 0.145}] [expr {$y_switch - 0.37}]
+        place $cell $xc [expr {$y_switch + $switch_lift(nfet)}]
         foreach column [list [expr {$xc - 0.22}] [expr {$xc + 0.22}]] net [list $drain $source] {
             via1_column $column $y_switch
             switch $net {
@@ -526,10 +530,8 @@ foreach i {2 4} {
 set x_driver 56.0
 set y_fbr [expr {$y_cfb + 1.6}]
 set y_fbd [expr {$y_cfb - 1.6}]
-place [device pfet_01v8 w 0.84 l 0.15 nf 1 m 1 guard 0] $x_driver $y_fbr
-place [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0] $x_driver $y_fbd
-rect m1 [expr {$x_driver - 0.145}] [expr {$y_fbr - 1.1}] [expr {$x_driver + 0.145}] [expr {$y_fbr - 0.625}]
-rect m1 [expr {$x_driver - 0.145}] [expr {$y_fbd - 0.8}] [expr {$x_driver + 0.145}] [expr {$y_fbd - 0.37}]
+place [device pfet_01v8 w 0.84 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbr + $switch_lift(pfet)}]
+place [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbd + $switch_lift(nfet)}]
 set x_fbp [expr {$x_driver - 0.22}]
 set x_source [expr {$x_driver + 0.22}]
 via1_column $x_fbp $y_fbr
