@@ -1,4 +1,4 @@
-# hake_integrator core, drawn from spice/hake_integrator.spice and cells/hake_amp.sch
+# hake_integrator core layout, with the transistors of hake_amp, written to build/layout
 
 set root [pwd]
 set out [file join $root build layout]
@@ -47,7 +47,6 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-# vertical wire of width 0.5 on m2, m3 or m4
 # m2 to m4 through a pad of m3
 proc via23 {x y} {
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -55,6 +54,7 @@ proc via23 {x y} {
     via3 $x $y
 }
 
+# wires 0.5 um wide
 proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
 }
@@ -85,8 +85,7 @@ proc label_pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# kit devices
-# The kit's generators draw each cell once; a cache keeps one cell for each size.
+# kit devices, one generated cell for each size
 
 proc device {type args} {
     global devices
@@ -103,8 +102,8 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [g $x] [g $y]
 }
 
-# Contact columns of a MOS unit sit one pitch apart, drain first; the pitch
-# is the gate length plus 0.29 um of shared contact.
+# Contact columns of a MOS unit sit one pitch apart, drain first. The pitch is
+# the gate length plus 0.29 um of shared contact.
 proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {
         return [expr {0.185 + 0.29}]
@@ -123,7 +122,7 @@ proc mos {type l w nf x0 y} {
     return $columns
 }
 
-# Gate contacts lie 0.275 um (nfet) or 0.32 um (pfet) beyond the channel; the
+# Gate contacts lie 0.275 um (nfet) or 0.32 um (pfet) beyond the channel. The
 # bar is m1 from the contact row outward, 0.16 um clear of the contact columns.
 proc gate_offset {type w} {
     if {$type eq "pfet"} {
@@ -186,7 +185,7 @@ proc strap {x names {top ""}} {
     vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
 }
 
-# a row of units centred on x = 0; each unit is {role nf}
+# a row of units centred on x = 0, each unit given as {role nf}
 set unit_gap 0.8
 
 proc row {type l w y units} {
@@ -393,7 +392,7 @@ set y_caps [expr {$y_n1 + 11.1}]
 
 # Switch fingers have their gate contact on the upper side only, so nothing of
 # the clock lies beside the drops to G. Without the lower contact the kit's cell
-# is no longer centred on its channel, which sits lift um below the cell origin.
+# is no longer centred on its channel, so the cell is placed higher by the lift.
 set switch_lift(nfet) 0.155
 set switch_lift(pfet) 0.18
 
