@@ -20,7 +20,7 @@ corner_ff := ff_hot
 
 .PHONY: all netlists rtl channel cal mc unit test clean extract
 .DELETE_ON_ERROR:
-all: netlists rtl
+all: netlists rtl extract
 
 netlists: $(NETLISTS)
 
@@ -68,7 +68,7 @@ mc: netlists
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-test: unit netlists rtl
+test: unit netlists rtl extract
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # integrator layout: drawing, Magic's and KLayout's DRC, netgen LVS and the extracted netlist

@@ -89,6 +89,75 @@ of this project. Where that bench or run does not exist yet, the table says so.
      - VREF and VDC never above VDD + 0.3 V; the benches ramp all three together.
      - cal bench prints ``vref_over_vdd_mv`` and ``vdc_over_vdd_mv``.
 
+Second round: the integrator as built
+-------------------------------------
+
+The first circuits were reviewed again once every block existed, against their bench results.
+These findings and their fixes follow the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ss_cold the 96-cycle conversion read -12.0 fF and the parasitic shift -8.8 fF. The TX
+       PMOS (8 um, in a well on VDD) passed VREF with its source 0.4 V below its body, so the
+       drive plate ended phase 1 1.27 mV short, and a 2.85 pF electrode read -38 fF.
+     - high
+     - TX PMOS of 48 um in its own well on VREF, TX NMOS of 8 um, each behind an inverter from
+       the phase generator. The plate now ends both phases within 0.09 mV at every tested point.
+     - convert bench prints ``tx_short1_mv``, ``tx_short2_mv``, ``line1_ff`` and ``line2_ff``;
+       the conversion row and the project's own conversion_range row at 0.35 and 2.85 pF at
+       every corner.
+   * - R12
+     - A budget on the drive plate alone was about six times too loose, because the charge at G
+       lags the plate by the sense pole.
+     - medium
+     - Budget on the charge still in flight on the sense line, 1 fF at 2.9 pF and ss_cold.
+     - ``line1_ff`` and ``line2_ff`` in the convert bench. At 2.85 pF and ss_cold they read 1.11
+       and 1.28 fF, over the budget, and are listed as open.
+   * - R13
+     - The set latch and DP1's reset term took INTRST straight from the controller, so their
+       order against the 16th decision held only through the bench's 2 ns edge on INTRST, and
+       the TX PMOS and NMOS could conduct together at reset entry.
+     - medium
+     - INTRST is resampled inside hake_phases on the falling clock edge, so R moves only in the
+       gap before phase 2, and DP1's reset term waits for DP2 to fall.
+     - reset timing bench (INTRST 0 to 5 ns after CLK in 0.1 ns steps, 0.1 ns edge, every
+       corner), rows reset_order and reset_tx_overlap; phase_order_reset on the phases bench.
+   * - R14
+     - The convert bench added its 100 fF one cycle into the conversion, so every reading was
+       1.04 fF low.
+     - low
+     - The extra cells join in the middle of phase 2 of the conversion's reset cycle, triggered
+       from the controller's own INTRST and cal_done, and the bench fails if the record shows
+       them joining anywhere else.
+     - convert bench prints ``join_after_reset_ns`` (750 ns at every tested point).
+   * - R15
+     - The bench's lines and cp are kit parts that follow the resistor and capacitor corners, so
+       ss_cold runs about 1.35 times the specification's RC on the electrode.
+     - medium
+     - Kept: the ss_cold rows are judged on the harsher electrode, which is margin.
+     - every ss_cold row; the README's results say so.
+   * - R16
+     - Under the VBNC fault one amplifier sample lost its operating point and ran into its time
+       limit, so signoff counted no catch.
+     - medium
+     - See the amplifier bench notes below.
+     - amp_swing_lv under the planted VBNC fault.
+   * - R17
+     - The block benches printed figures that no row judged, so CI did not run them.
+     - low
+     - The project's own rows: phase_gap21, phase_gap12, phase_order1, phase_order2 and
+       phase_order_reset on the phases bench, reset_order and reset_tx_overlap on the reset
+       timing bench, ctrl_cosim_errors on the controller's co-simulation bench.
+     - ``signoff run signoff/hake.toml`` prints each of them.
+
 Design failures met on the way
 ------------------------------
 
@@ -180,3 +249,49 @@ Controller bench blind to a threshold error
    The controller's co-simulation bench first used a 2.237 pF electrode, whose trial counts do not
    change if the keep threshold moves from 8 to 9. It now uses 1.321 pF, where one trial counts
    exactly 8 ones.
+
+Reset order set by INTRST's edge
+   The set latch took INTRST through a two-inverter buffer while phase 2 was still closing, and
+   DP1's reset term bypassed the non-overlap logic. With a 0.1 ns INTRST edge within about 0.1 ns
+   of the rising clock edge, the last decision before the reset was forced to one, the first one
+   after it was a real decision, and the TX PMOS came on while DP2 still held the NMOS. The reset
+   timing bench counted 1 failing case of 51 at tt and ff_hot and 2 at ss_cold on that generator.
+   INTRST is now resampled by a master latch open in phase 1 and a slave open while CLK is low,
+   and DP1's reset term waits for DP2 to fall. The sweep reads 0 at every corner. The integrator
+   reset now runs from the falling edge of the INTRST cycle to the falling edge of the next one.
+
+V2 late at the end of the reset
+   With R driving V2 through a NOR and an inverter, V2 fell only 0.05 ns before DP1 at ff_hot as
+   the reset ended, and a minimum R driver dipped from 1.62 to 1.47 V at ss_cold when phase 2
+   opened the set latch onto it. V2 is now one NAND of PHI2B and the slave node, and R is driven
+   at twice minimum: the reset exit margin is 0.19 to 0.39 ns and the dip stops at 1.53 V.
+
+Drive plate short at the cold slow corner
+   The 8 um TX PMOS sat in a well on VDD, 0.4 V above its source on VREF, and left the drive plate
+   1.27 mV short at the end of phase 1 at ss_cold (2.99 mV at 2.85 pF, where the conversion read
+   -38 fF). With 48 um in a well on VDD or on VREF the 2.85 pF reading was -6.8 fF, and 96 um
+   changed nothing further, so the PMOS is 48 um in its own well on VREF. At 1.55 pF and ss_cold
+   the conversion now reads -1.56 fF.
+
+Looser time-step tolerance
+   To shorten the channel benches a charge tolerance of 3e-14 (three times the default) was tried
+   with the KLU solver. It halved the run time and moved the charge step by 0.2 to 0.3 fF, but in
+   the parasitic bench at tt the comparator's output latch flipped within one 1.4 ns time step
+   with both of its inputs idle, a solution the circuit cannot reach, and the reading moved by
+   30 fF. A tolerance of 1e-13 moved the charge step by 0.7 fF and 1e-12 broke it, as did device
+   bypass. The benches are back on the default tolerance and solver.
+
+MIM cells and Magic's design rules
+   The CFB cells were first drawn at a 7.1 um pitch with separate bottom plates, which broke the
+   1.34 um clearance from a MIM to foreign metal3, and the G via stack under the CFB row broke it
+   too. The row now sits on one metal3 plate with the dummies on FBP, CF1's and CF2's bottom
+   plates are joined over CF2's height, and G runs over the input row's gate track.
+
+Switch fingers and clock coupling
+   The unused lower gate contacts of the single-finger switches were under the minimum metal1
+   area, and the first repair put gate metal beside the drops to G (0.85 to 1.15 fF of clock
+   coupling each). The switches now have upper gate contacts only, for 0.57 to 0.73 fF.
+
+Dummies in LVS
+   netgen 1.5 keeps devices whose terminals all sit on one net and reported failed pin matching.
+   make drops such devices from the layout's netlist before the match, as signoff's own LVS does.

@@ -126,13 +126,45 @@ def bench_channel(waves, vdd, cx_ff):
     return figures
 
 
+def line_in_flight(waves, cycles, first, last, c_line_ff, drive_v):
+    """Worst charge still on its way through the sense line 10 ns before each phase ends, as fF of
+    electrode: the capacitance at the electrode end times the voltage across the line."""
+    time, re, rx = need(waves, 'time', 'v(re)', 'v(rx)')
+    end1 = cycles.fall[first:last] - 10e-9
+    end2 = cycles.rise[first + 1:last + 1] - 10e-9
+    across1 = sample(time, re, end1) - sample(time, rx, end1)
+    across2 = sample(time, re, end2) - sample(time, rx, end2)
+    scale = c_line_ff / drive_v
+    return scale * float(np.max(np.abs(across1))), scale * float(np.max(np.abs(across2)))
+
+
+def joined_in_reset(waves, cycles, cal):
+    """Time from the start of the conversion's reset cycle to the extra cells joining, in ns; fails
+    unless they joined inside that cycle."""
+    joined = first_rise(waves, 'v(sel_extra)', waves['v(sel_extra)'].max() / 2)
+    resets = [k for k in np.nonzero(cycles.reset)[0] if cycles.rise[k] > cal]
+    if not resets:
+        raise WaveError('no reset cycle after the search')
+    k = resets[0]
+    if not cycles.rise[k] <= joined < cycles.rise[k + 1]:
+        raise WaveError('the extra cells joined at %.3f us, outside the reset cycle %.3f to %.3f us'
+                        % (joined * 1e6, cycles.rise[k] * 1e6, cycles.rise[k + 1] * 1e6))
+    return 1e9 * (joined - cycles.rise[k])
+
+
 def bench_convert(waves, vdd, cx_ff):
-    figures, cycles, cal, done = channel_figures(waves, vdd, cx_ff, 96, extra_ff=2 * CELL_FF)
+    extra_ff = 2 * CELL_FF
+    figures, cycles, cal, done = channel_figures(waves, vdd, cx_ff, 96, extra_ff=extra_ff)
+    figures['join_after_reset_ns'] = joined_in_reset(waves, cycles, cal)
     first = cycles.index_after(cal) + 2
     last = cycles.index_after(done) - 1
     short1, short2 = tx_shortfall(waves, cycles, first, last)
     figures['tx_short1_mv'] = short1
     figures['tx_short2_mv'] = short2
+    drive = float(np.median(waves['v(vref)'] - waves['v(vdc)']))
+    line1, line2 = line_in_flight(waves, cycles, first, last, setting('cp') * 1e15 + cx_ff + extra_ff, drive)
+    figures['line1_ff'] = line1
+    figures['line2_ff'] = line2
     return figures
 
 

@@ -21,9 +21,9 @@ The integrator is a parasitic-insensitive correlated-double-sampling circuit: CF
 | hake_amp | cells/hake_amp.sch | single-ended telescopic cascode, NMOS input in weak inversion, trip-point replica at 1:8 |
 | hake_bias | cells/hake_bias.sch | cascode mirror from the 5 uA IBIAS |
 | hake_comparator | cells/hake_comparator.sch | StrongARM latch with input filters and a set-reset latch |
-| hake_phases | cells/hake_phases.sch | non-overlapping phases, strobe, plate drives, reset and set latch |
+| hake_phases | cells/hake_phases.sch | non-overlapping phases, strobe, plate drives, INTRST resampled on the falling clock edge, set latch |
 | hake_array | cells/hake_array.sch | 31 units of 100 fF (two 50 fF MIM cells each), binary, PMOS and NMOS plate drivers |
-| hake_integrator | spice/hake_integrator.spice | amplifier, CF1, CF2, CFB and the switches at the summing node |
+| hake_integrator | spice/hake_integrator.spice, layout/hake_integrator.tcl | amplifier, CF1, CF2, CFB and the switches at the summing node; drawn in Magic |
 | hake_channel | spice/hake_channel.spice | the whole channel with the TX drive, input buffers and wire loads |
 | hake_ctrl | rtl/hake_ctrl.sv | start-up search and ones counter, run in ngspice through d_cosim and Icarus |
 
@@ -51,6 +51,14 @@ All figures below come from one `signoff run signoff/hake.toml` on commit d07629
 | model_agreement, noise_256 (stretch), logic and flow rows | | not measured | | open: not built |
 
 The verdict of that run is SIGNOFF OPEN: every item that failed is listed in signoff/pending with its figure or the reason it is missing. The channel bench took 4 min 42 s at ss_cold on one thread (`signoff sim signoff/hake.toml channel --corner ss_cold -j 1`, commit 509b1f1, with one other simulation running), which is over the 4 minutes set for any bench at one corner.
+
+## Layout
+
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, from `signoff run signoff/hake_integrator.toml`). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells share one bottom plate in a row with a dummy cell at each end. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of extracted coupling each).
+
+![integrator core](doc/integrator_layout.png)
+
+signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS and the hold-phase phase margin on the extracted netlist. The channel benches still simulate the integrator's schematic with estimated wire loads; see the open items.
 
 ## Using it
 
