@@ -67,7 +67,7 @@ Two commands cover normal use, the first at the typical corner and the second fo
     make channel CORNER=tt VDD=1.8 TEMP=27
     make test
 
-`make channel` runs the channel and charge benches together and prints the charge step at five inputs and one closed-loop code. `make cal CX=1.55p` runs the start-up search alone, and `make mc CORNER=ss VDD=1.62` runs the 40 fixed-seed mismatch samples of the amplifier. A bad CORNER, VDD, TEMP or CX stops with a message.
+`make extract` draws the integrator core and checks it (DRC, LVS and the extracted netlist in build/layout); `make all` and `make test` run it too. `make channel` runs the channel and charge benches together and prints the charge step at five inputs and one closed-loop code. `make cal CX=1.55p` runs the start-up search alone, and `make mc CORNER=ss VDD=1.62` runs the 40 fixed-seed mismatch samples of the amplifier. A bad CORNER, VDD, TEMP or CX stops with a message.
 
 `make test` runs the short known-answer tests of the project's own measurement code and then `signoff run` on each configuration in signoff/. The `signoff` tool is required: it is the project's sign-off, it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
