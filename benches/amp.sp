@@ -1,6 +1,6 @@
 hake_amp open-loop gain and output swing around the trip point
 * hake_bias feeds hake_amp. IBIAS is 5 uA from a bench source with 100 MOhm across it; OUT carries 2 pF.
-* A DC-only servo holds OUT at VTRIP + dv: IN = VTRIP + 0.1 V tanh(1e4 (OUT - target)), a slope of 1e3
+* A DC-only servo holds OUT at VTRIP + dv: IN = VTRIP + 0.1 V tanh(1e3 (OUT - target)), a slope of 100
 * kept within 100 mV of VTRIP so that no operating point strays to a false solution, reaches IN through
 * 1 GH; the AC test signal enters IN through 1 F. At 10 Hz the servo path carries 1e-11 of the drive,
 * far below the open-loop gain, so v(out)/v(in) is the open-loop gain at that output level.
@@ -21,14 +21,31 @@ cl out 0 2p
 * for gm only: OUT shorted to AC ground through a capacitor made 1 F (1 fF otherwise)
 cgm out gmx 1f
 vgm gmx 0 0
-vdv t vtrip 0
-bs s 0 v = v(vtrip) + 0.1 * tanh(1e4 * (v(out) - v(t)))
+.param dv=0
+vdv t vtrip {dv}
+bs s 0 v = v(vtrip) + 0.1 * tanh(1e3 * (v(out) - v(t)))
 ls s in 1e9
 cin in acin 1
 vac acin 0 dc 0 ac 1
 
+* starting point of every operating point
+* Every solution after the first starts from the circuit's own bias: the mirror's outputs, and the
+* replica, whose nodes are IN, X and Y of the amplifier at its trip point (OUT is VTRIP + dv).
+* Started from nothing, plain Newton failed on every operating point of this bench, and one faulted
+* sample was lost even to gmin and source stepping. The first values are design estimates for the
+* first solution alone.
+.param vbp_start={vdd - 0.9} vbpc_start={vdd - 1.25} vbnc_start=0.7
+.param trip_start=0.6 x_start=0.12 y_start={vdd - 0.25}
+.nodeset v(vbp)={vbp_start} v(vbpc)={vbpc_start} v(vbnc)={vbnc_start}
+.nodeset v(in)={trip_start} v(vtrip)={trip_start} v(out)={trip_start + dv}
+.nodeset v(xa.x)={x_start} v(xa.xr)={x_start} v(xa.y)={y_start} v(xa.yr)={y_start}
+
 .control
 set num_threads=1
+* no transient fallback: an operating point that Newton and its gmin and source stepping miss must
+* stop the run at once, not turn into a transient of minutes
+optran 1 1 1 0 0 0
+
 * output levels from VTRIP - 0.6 V to VTRIP + 0.6 V in 20 mV steps
 * every vector is made here, in the constants plot, so that the analyses below update it
 let npt = 61
@@ -57,8 +74,28 @@ let swing_width_v = 0
 let swing_v = 0
 let peak_gain_db = 0
 let gm_ms = 0
+let mirror_vbp = 0
+let mirror_vbpc = 0
+let mirror_vbnc = 0
+let replica_trip = 0
+let replica_x = 0
+let replica_y = 0
 
-alter vdv dc = 0
+* first solution, then the mirror and the replica as the starting point of every later one
+op
+let mirror_vbp = v(vbp)
+let mirror_vbpc = v(vbpc)
+let mirror_vbnc = v(vbnc)
+let replica_trip = v(vtrip)
+let replica_x = v(xa.xr)
+let replica_y = v(xa.yr)
+alterparam vbp_start = $&mirror_vbp
+alterparam vbpc_start = $&mirror_vbpc
+alterparam vbnc_start = $&mirror_vbnc
+alterparam trip_start = $&replica_trip
+alterparam x_start = $&replica_x
+alterparam y_start = $&replica_y
+reset
 op
 let vtrip_v = v(vtrip)
 let trip_v = v(in)
@@ -79,7 +116,8 @@ alter cgm c = 1f
 let k = 0
 while k < npt
   let dvk = dvs[k]
-  alter vdv dc = dvk
+  alterparam dv = $&dvk
+  reset
   ac lin 1 10 10
   let gdb[k] = db(mag(v(out) / v(in)))
   let k = k + 1
