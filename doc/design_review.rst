@@ -148,14 +148,20 @@ These findings and their fixes follow the same form.
      - Under the VBNC fault one amplifier sample lost its operating point and ran into its time
        limit, so signoff counted no catch.
      - medium
-     - See the amplifier bench notes below.
-     - amp_swing_lv under the planted VBNC fault.
+     - Every operating point of the amplifier bench after the first starts from the circuit's own
+       bias (the mirror's outputs and the replica's nodes, taken from the first solution), and
+       the transient fallback is switched off, so a missed operating point stops the run at once.
+     - amp_swing_lv under the planted VBNC fault: every sample finishes, and the 40 at 85 C miss
+       the swing (0.18 V worst).
    * - R17
      - The block benches printed figures that no row judged, so CI did not run them.
      - low
      - The project's own rows: phase_gap21, phase_gap12, phase_order1, phase_order2 and
        phase_order_reset on the phases bench, reset_order and reset_tx_overlap on the reset
-       timing bench, ctrl_cosim_errors on the controller's co-simulation bench.
+       timing bench, bias_headroom_below, bias_headroom_above, bias_input_drain, bias_source_drop and
+       bias_settle on the bias bench, comparator_offset (20 mismatch samples), comparator_decisions
+       and comparator_set on the comparator bench, ctrl_cosim_errors on the controller's
+       co-simulation bench. The array bench has no row yet.
      - ``signoff run signoff/hake.toml`` prints each of them.
 
 Design failures met on the way
