@@ -301,3 +301,32 @@ Switch fingers and clock coupling
 Dummies in LVS
    netgen 1.5 keeps devices whose terminals all sit on one net and reported failed pin matching.
    make drops such devices from the layout's netlist before the match, as signoff's own LVS does.
+
+Amplifier bench lost an operating point under the VBNC fault
+   The servo held OUT with a tanh that is flat beyond 0.1 mV of its target, and every operating
+   point started from nothing. Plain Newton failed on all of them and gmin stepping found them,
+   until one faulted sample (ss, 85 C) defeated gmin and source stepping too. ngspice fell back to
+   a transient operating point, which ran into the 3-minute limit, so the fault counted as not
+   caught. The servo's slope is now 100, every later operating point starts from the bias
+   mirror's and the replica's own solution, and the transient fallback is off. Every run, with
+   and without the fault, finishes in 3 to 8 s, and the unfaulted figures moved by under 0.001 dB
+   and 0.1 mV.
+
+Comparator benched at the wrong common mode
+   The comparator bench compared around VDD/2, while the channel compares O with VTRIP (0.52 to
+   0.64 V). There the input pair carries a few microamperes, and a decision at 0.16 mV takes 14.6
+   to 18 ns from strobe to Q (up to 20.4 ns over mismatch), against 0.8 to 2.3 ns at VDD/2. At
+   ff_hot that is later than DP1, which follows the strobe by 13.9 ns. The bench now takes VTRIP
+   from the replica. Every decision in these runs was still right, and the latch timing is an open
+   item.
+
+Comparator offset larger than its estimate
+   The schematic's estimate was about 1.5 mV of offset sigma. Twenty samples at each corner give
+   2.7 to 3.0 mV, worst -6.6 mV, well inside the 23 mV that the search budget allows (1 mV of
+   offset moves a 16-decision search step by 0.39 fF).
+
+Control vector named like a node
+   In the comparator bench a control vector called ``level`` took the waveform of the node of the
+   same name after each transient, and the offset bisection read nonsense. Control vectors must
+   not share a name with a node.
+
