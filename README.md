@@ -31,26 +31,29 @@ The reading of a conversion of N cycles with code C and a count of ones is 100 f
 
 ## Results
 
-All figures below come from one `signoff run signoff/hake.toml` on commit d07629a, on the schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated wire loads; no layout is extracted yet). Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
+All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit 0e13aec, on the schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated wire loads; the drawn integrator is signed off on its own, below, but the channel benches do not simulate it yet). Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt: 128-cycle code after the search, 1.55 pF | within +/-10 fF | -1.17 fF | tt | met (schematic) |
-| function: the same at every corner | within +/-10 fF | -8.98 fF | ss_cold | met (schematic) |
-| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.083 fF | tt | met (schematic; the row asks for the extracted core) |
-| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -11.98 fF | ss_cold | missed (schematic), open |
-| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | -8.82 fF | ss_cold | missed (schematic), open |
+| function: the same at every corner | within +/-10 fF | -1.17 fF | every corner | met (schematic) |
+| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.068 fF | ff_hot | met (schematic; the row asks for the extracted core) |
+| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -1.56 fF | every corner | met (schematic; the row asks for the extracted core) |
+| conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | -6.77 fF | ss_cold, 2.85 pF | met (schematic) |
+| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.21 fF | ff_hot | met (schematic) |
 | cal_time and cal_residual at 1.55 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | every corner | met (schematic) |
 | cal_time_ends and cal_residual_ends at 0.35 and 2.85 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | tt | met (schematic) |
 | amp_gain_lv, 40 samples at -40 and 85 C | at least 60 dB | 66.6 dB | ss_cold, 85 C | met (schematic) |
 | amp_swing_lv, 40 samples at -40 and 85 C | at least 0.5 V | 0.563 V | ss_cold, 85 C | met (schematic) |
 | pm_phase1, hold phase | at least 55 deg | 89.9 deg | ss_cold | met (schematic) |
 | pm_phase2, integrate phase | at least 55 deg | 101.7 deg | ss_cold | met (schematic) |
-| supply_current at 1 MHz | at most 100 uA | 83.1 uA | tt | met (schematic) |
-| parasitic_30p (stretch) | within +/-8 fF | -55.4 fF | tt | missed (schematic), gates nothing |
+| supply_current at 1 MHz | at most 100 uA | 83.2 uA | tt | met (schematic) |
+| parasitic_30p (stretch) | within +/-8 fF | -42.1 fF | tt | missed (schematic), gates nothing |
 | model_agreement, noise_256 (stretch), logic and flow rows | | not measured | | open: not built |
 
-The verdict of that run is SIGNOFF OPEN: every item that failed is listed in signoff/pending with its figure or the reason it is missing. The channel bench took 4 min 42 s at ss_cold on one thread (`signoff sim signoff/hake.toml channel --corner ss_cold -j 1`, commit 509b1f1, with one other simulation running), which is over the 4 minutes set for any bench at one corner.
+The project's own rows on the block benches are all met in the same run: the non-overlap gaps (14.0 to 25.0 ns), the switch order at each phase end and at the end of the reset (at least 0.17 ns), the reset timing sweep (no overwritten or unforced decision, no TX overlap), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, and the controller's co-simulation. The verdict is SIGNOFF OPEN: what failed is exactly the rows of parts not built yet, listed in signoff/pending with every other open item. The three planted faults are caught: the VBNC diode left at minimum width by amp_swing_lv (every 85 C sample misses the swing), the amplifier's current source at twice its multiplier by supply_current, and the replica's drains on the main cascode node in the layout by LVS. The drawn integrator's own configuration passes (below). The whole CI run took 44 min 42 s on 8 cores.
+
+The channel bench took 12 min 16 s at ss_cold on one thread (`signoff sim signoff/hake.toml channel --corner ss_cold -j 1`, commit d9a090b, with two small simulations running beside it), far over the 4 minutes set for any bench at one corner and listed as open.
 
 ## Layout
 
