@@ -68,11 +68,15 @@ def channel_figures(waves, vdd, cx_ff, cycles_per_conversion, extra_ff=0.0):
     }, cycles, cal, done[0]
 
 
+def phase_ends(cycles, first, last):
+    """Instants 10 ns before the end of phase 1 and of phase 2 in cycles first..last-1."""
+    return cycles.fall[first:last] - 10e-9, cycles.rise[first + 1:last + 1] - 10e-9
+
+
 def tx_shortfall(waves, cycles, first, last):
     """Worst distance of the electrode's drive plate from its level 10 ns before each phase ends, mV."""
     time, ke, vref, vdc = need(waves, 'time', 'v(ke)', 'v(vref)', 'v(vdc)')
-    end1 = cycles.fall[first:last] - 10e-9
-    end2 = cycles.rise[first + 1:last + 1] - 10e-9
+    end1, end2 = phase_ends(cycles, first, last)
     short1 = sample(time, vref, end1) - sample(time, ke, end1)
     short2 = sample(time, ke, end2) - sample(time, vdc, end2)
     return 1e3 * float(np.max(np.abs(short1))), 1e3 * float(np.max(np.abs(short2)))
@@ -130,8 +134,7 @@ def line_in_flight(waves, cycles, first, last, c_line_ff, drive_v):
     """Worst charge still on its way through the sense line 10 ns before each phase ends, as fF of
     electrode: the capacitance at the electrode end times the voltage across the line."""
     time, re, rx = need(waves, 'time', 'v(re)', 'v(rx)')
-    end1 = cycles.fall[first:last] - 10e-9
-    end2 = cycles.rise[first + 1:last + 1] - 10e-9
+    end1, end2 = phase_ends(cycles, first, last)
     across1 = sample(time, re, end1) - sample(time, rx, end1)
     across2 = sample(time, re, end2) - sample(time, rx, end2)
     scale = c_line_ff / drive_v
