@@ -167,7 +167,9 @@ These findings and their fixes follow the same form.
 Design failures met on the way
 ------------------------------
 
-Each note gives what went wrong in simulation, why, and what was changed.
+Each note gives what went wrong in simulation, why, and what was changed. Its figures come from
+single ``signoff sim`` runs of the bench it names, made while the fix was worked out; the README's
+results come from the clean-clone CI run.
 
 Output-side feedback switch dead at ss, 1.62 V, -40 C
    CF1 was switched to O through a transmission gate, as planned. At that corner both devices of

@@ -57,7 +57,7 @@ The channel bench took 12 min 16 s at ss_cold on one thread (`signoff sim signof
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, from `signoff run signoff/hake_integrator.toml`). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells share one bottom plate in a row with a dummy cell at each end. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of extracted coupling each).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells share one bottom plate in a row with a dummy cell at each end. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
