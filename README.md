@@ -31,7 +31,7 @@ The reading of a conversion of N cycles with code C and a count of ones is 100 f
 
 ## Results
 
-All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit 0e13aec, on the schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated wire loads; the drawn integrator is signed off on its own, below, but the channel benches do not simulate it yet). Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
+All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit 0e13aec (a second clean-clone run of a129ae7 gave the same values in every row), on the schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated wire loads; the drawn integrator is signed off on its own, below, but the channel benches do not simulate it yet). Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
