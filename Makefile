@@ -18,9 +18,9 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean extract
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract
 .DELETE_ON_ERROR:
-all: netlists rtl extract
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -50,17 +50,17 @@ define check_cx
 	  if (ff < 300 || ff > 2900 || ff % 50 != 0) { print "CX=" value " must be whole 50 fF cells from 0.3p to 2.9p"; exit 1 } }'
 endef
 
-channel: netlists rtl
+channel: netlists rtl layout
 	$(check_corner)
 	$(call check_range,VDD,$(VDD),1.62,1.98)
 	$(call check_range,TEMP,$(TEMP),-40,85)
 	signoff sim signoff/hake.toml channel charge -j $(JOBS) --corner $(corner_$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP)
 
-cal: netlists rtl
+cal: netlists rtl layout
 	$(check_cx)
 	signoff sim signoff/hake.toml cal -j $(JOBS) --corner tt --at cx=$(CX)
 
-mc: netlists
+mc: netlists layout
 	$(check_corner)
 	$(call check_range,VDD,$(VDD),1.62,1.98)
 	signoff sim signoff/hake.toml amp -j $(JOBS) --corner $(corner_$(CORNER)) --at vdd=$(VDD) --samples 40
@@ -68,14 +68,18 @@ mc: netlists
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-test: unit netlists rtl extract
+test: unit netlists rtl layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # integrator layout: drawing, Magic's and KLayout's DRC, netgen LVS and the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-extract: $(LAYOUT)/hake_integrator.lvs.report $(LAYOUT)/drc_klayout.lyrdb
+layout: $(LAYOUT)/hake_integrator.lvs.report $(LAYOUT)/drc_klayout.lyrdb $(LAYOUT)/hake_integrator.pex.spice
+
+# the channel bench at typical on the extracted core, which signoff/hake.toml lists
+extract: netlists rtl layout
+	signoff sim signoff/hake.toml channel -j $(JOBS) --corner tt --out build/extract
 
 $(LAYOUT)/hake_integrator.gds: layout/hake_integrator.tcl
 	@mkdir -p $(@D)
@@ -83,14 +87,25 @@ $(LAYOUT)/hake_integrator.gds: layout/hake_integrator.tcl
 	$(MAGIC) layout/hake_integrator.tcl < /dev/null > $(@D)/draw.log 2>&1
 	@test -s $@ || { cat $(@D)/draw.log; echo "no GDS written"; exit 1; }
 
-# the schematic for LVS: the estimated wire loads are left out, because the layout brings its own
+# the schematic for LVS and for the integrator's own sign-off, with the amplifier it holds
 $(LAYOUT)/hake_integrator.spice: build/netlist/hake_amp.spice spice/hake_integrator.spice
 	@mkdir -p $(@D)
-	{ cat build/netlist/hake_amp.spice; sed '/^cw_/d' spice/hake_integrator.spice; } > $@
+	cat build/netlist/hake_amp.spice spice/hake_integrator.spice > $@
 
-$(LAYOUT)/hake_integrator.pex.spice $(LAYOUT)/hake_integrator.lvs.spice &: $(LAYOUT)/hake_integrator.gds layout/check.tcl
+$(LAYOUT)/hake_integrator.lvs.spice: $(LAYOUT)/hake_integrator.gds layout/check.tcl
 	$(MAGIC) layout/check.tcl < /dev/null > $(LAYOUT)/check.log 2>&1 || { grep -v '^Diagnostic' $(LAYOUT)/check.log | tail -20; cat $(LAYOUT)/drc_magic.txt; exit 1; }
 	@grep 'magic drc' $(LAYOUT)/check.log
+
+# The kit's technology file orders the MIM's plane above every metal, so Magic counts metal4 over
+# metal3 inside each MIM as parasitic (4 % more on CF1) though the top plate lies between them.
+# Our extraction for simulation moves that plane between metal3 and metal4, which shields it.
+$(LAYOUT)/shielded.tech: $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech layout/shield_mim.py
+	@mkdir -p $(@D)
+	python3 layout/shield_mim.py $< $@
+
+$(LAYOUT)/hake_integrator.pex.spice: $(LAYOUT)/hake_integrator.gds $(LAYOUT)/shielded.tech layout/extract.tcl layout/merge_parallel.py
+	$(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT)/extract.log 2>&1 || { tail -20 $(LAYOUT)/extract.log; exit 1; }
+	python3 layout/merge_parallel.py $(LAYOUT)/hake_integrator.fingers.spice $@
 
 # one thread, as the kit notes ask; every marker in the report is an error
 $(LAYOUT)/drc_klayout.lyrdb: $(LAYOUT)/hake_integrator.gds

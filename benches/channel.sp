@@ -1,7 +1,6 @@
 * hake-sense channel: power-up, start-up search and one 128-cycle conversion
 .param ncyc=128 cx_switched=0 tper=1u
 .include benches/fixture.spice
-.include spice/hake_integrator.spice
 .include spice/hake_channel.spice
 
 * sense-line parasitic at the electrode end

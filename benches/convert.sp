@@ -2,7 +2,6 @@
 .param ncyc=96 cx_switched=0 tper=1u
 .include benches/fixture.spice
 .include benches/switched_cells.spice
-.include spice/hake_integrator.spice
 .include spice/hake_channel.spice
 
 * sense-line parasitic at the electrode end

@@ -2,7 +2,6 @@
 .param ncyc=400 cx_switched=0 tper=1u
 .include benches/fixture.spice
 .include benches/switched_cells.spice
-.include spice/hake_integrator.spice
 .include spice/hake_channel.spice
 
 * cp hangs on re through a wide bench switch, on through the search and the first segment

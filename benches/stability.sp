@@ -42,6 +42,5 @@ bserv gs 0 v = 0.6 + 0.25*tanh(4e3*(v(o) - v(vtrip)))
 lserv gs g 1e12
 .nodeset v(g)=0.6 v(o)=0.6
 
-.include spice/hake_integrator.spice
 .include benches/loop_gain.control
 .end

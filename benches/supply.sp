@@ -2,7 +2,6 @@
 .param ncyc=128 cx_switched=0 cx=1.55p cp=10p
 .param tper={1/fclk}
 .include benches/fixture.spice
-.include spice/hake_integrator.spice
 .include spice/hake_channel.spice
 
 * sense-line parasitic at the electrode end

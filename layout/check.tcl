@@ -1,4 +1,4 @@
-# Magic's full DRC on the written GDS, then the netlists for LVS and for simulation
+# Magic's full DRC on the written GDS, then the netlist for LVS
 
 set layout [file join [pwd] build layout]
 
@@ -28,17 +28,11 @@ if {[catch {
     close $report
     puts "magic drc: $count errors"
 
-    # netlists
-    # Capacitance only, flat, with the subcircuit's port order from the labels.
+    # netlist
     file mkdir [file join $layout extract]
     cd [file join $layout extract]
     extract do local
     extract all
-    ext2spice format ngspice
-    ext2spice hierarchy off
-    ext2spice subcircuit top on
-    ext2spice cthresh 0
-    ext2spice -o [file join $layout hake_integrator.pex.spice]
     ext2spice lvs
     ext2spice hierarchy off
     ext2spice subcircuit top on

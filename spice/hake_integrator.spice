@@ -40,10 +40,4 @@ xcfb5 G FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 xs_fbr FBP FBUPB VREF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 xs_fbd FBP FBDN VDC VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* wire loads: routing, and MIM bottom plates to substrate at 0.04 fF/um2
-cw_g G VSS 30f
-cw_l L VSS 10f
-cw_o O VSS 110f
-cw_oa OA VSS 10f
-cw_fbp FBP VSS 10f
 .ends hake_integrator
