@@ -327,6 +327,22 @@ Comparator offset larger than its estimate
    2.7 to 3.0 mV, worst -6.6 mV, well inside the 23 mV that the search budget allows (1 mV of
    offset moves a 16-decision search step by 0.39 fF).
 
+Extraction counted the MIM's own plates
+   Magic's technology file for the kit orders the MIM's plane above every metal, so it does not
+   see the top plate between metal3 and metal4, and it extracted the metal4 over metal3 inside
+   each MIM as wiring capacitance on top of the device: 215 fF on CF1, 89 fF on CF2 and 18.3 fF on
+   CFB (4 to 7 %). One 50 fF cell alone read 2.47 fF of it, and the charge step at tt read 46.6 fF
+   for 50 fF. ``make layout`` now extracts with a copy of that file in which the MIM's plane lies
+   between metal3 and metal4 (layout/shield_mim.py), which brings the cell to 0.55 fF, and
+   signoff/hake.toml lists the result as the integrator's own extracted netlist (1149 fF of
+   wiring against 1442 fF in Magic's own, which signoff's pex check accepts).
+
+Fingers slowed the channel benches
+   Magic writes every finger as a transistor, 438 of them in the integrator against 14 in the
+   schematic. layout/merge_parallel.py joins fingers with the same nets, model, W and L into one
+   instance with m and with their summed junctions, which is exact in ngspice, and drops the
+   dummies whose terminals are all on one net.
+
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
    same name after each transient, and the offset bisection read nonsense. Control vectors must
