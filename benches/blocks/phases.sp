@@ -22,24 +22,38 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
 
 xdut vdd 0 clk intrst d db i1 v2 r dp1 dp1b dp2 dp2b fbupb fbdn strobe setb hake_phases
 
-* loads: switch gates, array, TX and comparator
+* loads: switch gates, array and wire, comparator
+* DP1B and DP2 leave the generator for nothing in the channel, so they carry wire alone
 ci1 i1 0 5f
 cv2 v2 0 15f
 cr r 0 15f
 cdp1 dp1 0 25f
-cdp1b dp1b 0 40f
-cdp2 dp2 0 35f
+cdp1b dp1b 0 5f
+cdp2 dp2 0 5f
 cdp2b dp2b 0 30f
 cfbupb fbupb 0 5f
 cfbdn fbdn 0 5f
 cstrobe strobe 0 30f
 csetb setb 0 10f
 
-* TX switches counted as on 0.2 V past their sources (VREF for the PMOS, VDC for the NMOS)
+* TX drive into the channel benches' drive line and 10 pF, with a 2.9 pF electrode to a summing node
+.include spice/hake_txdrive.spice
+vreference reference 0 {vref}
+vlow low 0 {vdc}
+xtx vdd 0 reference low dp1 dp2b tx hake_txdrive
+ctxwire tx 0 150f
+xline tx plate 0 sky130_fd_pr__res_high_po W=1 L=5
+xplate plate 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=200
+xelectrode plate sense sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=58
+xsense sense summing 0 sky130_fd_pr__res_high_po W=1 L=5
+vsumming summing 0 0.6
+
+* TX gates counted as on 0.2 V past their switches' sources (VREF for the PMOS, VDC for the NMOS)
 .csparam tx_pmos_on={vref - 0.2}
 .csparam tx_nmos_on={vdc + 0.2}
 
 .control
+save all @m.xtx.xtxp.msky130_fd_pr__pfet_01v8[id] @m.xtx.xtxn.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 6u
 let half = {vdd}/2
 
@@ -100,13 +114,69 @@ meas tran dp1_exit when v(dp1)=half fall=1 from=5.4u > /dev/null
 let order_reset_ns = (dp1_exit - max(r_fall, v2_exit))*1e9
 echo "order_reset_ns = $&order_reset_ns"
 
-* feedback plate and TX: both switches never on together
+* feedback plate switches never on together
 let overlap = (v(fbdn) gt half) * (v(fbupb) lt half)
 let fb_overlap = vecmax(overlap)
 echo "fb_overlap = $&fb_overlap"
-let tx_both = (v(dp1b) lt tx_pmos_on) * (v(dp2) gt tx_nmos_on)
-let tx_overlap = vecmax(tx_both)
+
+* Both TX switches conducting at once is read from their channel currents, against 1 uA, 0.1 % of
+* the 1 mA or so that either carries into the electrode. A switch at rest carries nothing, so the
+* dead time is taken from the gates.
+let pmos_current = abs(@m.xtx.xtxp.msky130_fd_pr__pfet_01v8[id])
+let nmos_current = abs(@m.xtx.xtxn.msky130_fd_pr__nfet_01v8[id])
+let through = (pmos_current lt nmos_current)*pmos_current + (pmos_current ge nmos_current)*nmos_current
+let tx_through_ua = vecmax(through)/1u
+let tx_overlap = tx_through_ua gt 1
+echo "tx_through_ua = $&tx_through_ua"
 echo "tx_overlap = $&tx_overlap"
+
+* TX dead time at every edge after 0.75 us, from the gate of the switch going off to the
+* gate of the one coming on. Where both gates are on together it is the time they overlap, with a
+* minus sign, and it fails when the record has no edge of either switch.
+let pmos_on = v(xtx.txp) lt tx_pmos_on
+let nmos_on = v(xtx.txn) gt tx_nmos_on
+let last = length(pmos_on) - 1
+let settled = time[1,$&last] gt 0.75u
+let pmos_starts = floor(mean((pmos_on[1,$&last] gt pmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
+let nmos_starts = floor(mean((nmos_on[1,$&last] gt nmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
+let tx_dead = 2*((pmos_starts gt 0) and (nmos_starts gt 0)) - 1
+let k = 1
+while k le pmos_starts
+  let pmos_start = 0
+  let nmos_start = 0
+  let nmos_stop = 1
+  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=$&k from=0.75u > /dev/null
+  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=LAST to=$&pmos_start > /dev/null
+  meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=LAST to=$&pmos_start > /dev/null
+  if nmos_start gt nmos_stop
+    meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=1 from=$&pmos_start > /dev/null
+  end
+  let tx_dead = min(tx_dead, pmos_start - nmos_stop)
+  let k = k + 1
+end
+let k = 1
+while k le nmos_starts
+  let nmos_start = 0
+  let pmos_start = 0
+  let pmos_stop = 1
+  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=$&k from=0.75u > /dev/null
+  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=LAST to=$&nmos_start > /dev/null
+  meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=LAST to=$&nmos_start > /dev/null
+  if pmos_start gt pmos_stop
+    meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=1 from=$&nmos_start > /dev/null
+  end
+  let tx_dead = min(tx_dead, nmos_start - pmos_stop)
+  let k = k + 1
+end
+let both_on = pmos_on * nmos_on
+meas tran both_on_time integ both_on from=0.75u > /dev/null
+if both_on_time gt 0
+  let tx_dead = -both_on_time
+end
+let tx_edges = pmos_starts + nmos_starts
+let tx_dead_ns = tx_dead/1n
+echo "tx_edges = $&tx_edges"
+echo "tx_dead_ns = $&tx_dead_ns"
 
 meas tran idd avg i(vsupply) from=1u to=4u > /dev/null
 let idd_ua = -idd*1e6

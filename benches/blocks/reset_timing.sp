@@ -16,6 +16,14 @@ cclock clk 0 30f
 vreset reset_source 0 pulse(0 {vdd} {2u + 0.485n} 0.1n 0.1n {1u - 0.1n} {2u + step})
 rreset reset_source intrst 1k
 
+* Breakpoints every 1 ns over the first 35 ns after each clock edge, where every drive and TX
+* edge falls (27 ns at most, at ss_cold). Under the 10 ns step limit alone one step could span a
+* whole TX gate edge, and the dead time read up to 6 ns short at ss_cold.
+vgrid grid 0 pwl(0 0 1n 1 2n 0 3n 1 4n 0 5n 1 6n 0 7n 1 8n 0 9n 1 10n 0 11n 1 12n 0 13n 1
++ 14n 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 23n 1 24n 0 25n 1 26n 0 27n 1
++ 28n 0 29n 1 30n 0 31n 1 32n 0 33n 1 34n 0 35n 1 500n 0) r=0
+rgrid grid 0 1k
+
 * VTRIP from the replica and O from the amplifier, as in the comparator bench, with O 30 mV
 * below the trip point, so every decision that the set latch does not force is a zero
 vtrip trip_source 0 0.6
@@ -36,27 +44,46 @@ xbn1 bit nq 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 cbit bit 0 50f
 cq q 0 10f
 
-* loads: switch gates, array and TX
+* loads: switch gates, array and wire
+* DP1B and DP2 leave the generator for nothing in the channel, so they carry wire alone
 ci1 i1 0 5f
 cv2 v2 0 15f
 cr r 0 15f
 cdp1 dp1 0 25f
-cdp1b dp1b 0 40f
-cdp2 dp2 0 35f
+cdp1b dp1b 0 5f
+cdp2 dp2 0 5f
 cdp2b dp2b 0 30f
 cfbupb fbupb 0 5f
 cfbdn fbdn 0 5f
 
-* TX switches counted as on 0.2 V past their sources (VREF for the PMOS, VDC for the NMOS)
+* TX drive into the channel benches' drive line and 10 pF, with a 2.9 pF electrode to a summing node
+.include spice/hake_txdrive.spice
+vreference reference 0 {vref}
+vlow low 0 {vdc}
+xtx vdd 0 reference low dp1 dp2b tx hake_txdrive
+ctxwire tx 0 150f
+xline tx plate 0 sky130_fd_pr__res_high_po W=1 L=5
+xplate plate 0 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=200
+xelectrode plate sense sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 m=58
+xsense sense summing 0 sky130_fd_pr__res_high_po W=1 L=5
+vsumming summing 0 0.6
+
+* TX gates counted as on 0.2 V past their switches' sources (VREF for the PMOS, VDC for the NMOS)
 .csparam tx_pmos_on={vref - 0.2}
 .csparam tx_nmos_on={vdc + 0.2}
 
 .control
 let stop = 3u + 2u*cases
+save all @m.xtx.xtxp.msky130_fd_pr__pfet_01v8[id] @m.xtx.xtxn.msky130_fd_pr__nfet_01v8[id]
 tran 1n $&stop 0 10n
 let supply = v(vdd)[0]
 let half = supply/2
-let tx_both = (v(dp1b) lt tx_pmos_on) * (v(dp2) gt tx_nmos_on)
+
+* Both TX switches conducting at once is read from their channel currents, against 1 uA, 0.1 % of
+* the 1 mA or so that either carries into the electrode.
+let pmos_current = abs(@m.xtx.xtxp.msky130_fd_pr__pfet_01v8[id])
+let nmos_current = abs(@m.xtx.xtxn.msky130_fd_pr__nfet_01v8[id])
+let through = (pmos_current lt nmos_current)*pmos_current + (pmos_current ge nmos_current)*nmos_current
 
 * Case k resets in cycle 2 + 2k. BIT is read 1 ns after the falling edges where the controller
 * samples it: the last decision before the reset must still be a zero, and the first one after
@@ -93,10 +120,56 @@ while k lt cases
   let failures = failures + ((last_bit gt half) or (first_bit lt half))
 
   let overlap = 1
-  meas tran overlap max tx_both from=$&early to=$&first_read > /dev/null
-  let tx_overlaps = tx_overlaps + (overlap gt 0.5)
+  meas tran overlap max through from=$&early to=$&first_read > /dev/null
+  let tx_overlaps = tx_overlaps + (overlap gt 1u)
   let k = k + 1
 end
+
+* TX dead time at every edge after 0.75 us, from the gate of the switch going off to the
+* gate of the one coming on. Where both gates are on together it is the time they overlap, with a
+* minus sign, and it fails when the record has no edge of either switch.
+let pmos_on = v(xtx.txp) lt tx_pmos_on
+let nmos_on = v(xtx.txn) gt tx_nmos_on
+let last = length(pmos_on) - 1
+let settled = time[1,$&last] gt 0.75u
+let pmos_starts = floor(mean((pmos_on[1,$&last] gt pmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
+let nmos_starts = floor(mean((nmos_on[1,$&last] gt nmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
+let tx_dead = 2*((pmos_starts gt 0) and (nmos_starts gt 0)) - 1
+let k = 1
+while k le pmos_starts
+  let pmos_start = 0
+  let nmos_start = 0
+  let nmos_stop = 1
+  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=$&k from=0.75u > /dev/null
+  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=LAST to=$&pmos_start > /dev/null
+  meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=LAST to=$&pmos_start > /dev/null
+  if nmos_start gt nmos_stop
+    meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=1 from=$&pmos_start > /dev/null
+  end
+  let tx_dead = min(tx_dead, pmos_start - nmos_stop)
+  let k = k + 1
+end
+let k = 1
+while k le nmos_starts
+  let nmos_start = 0
+  let pmos_start = 0
+  let pmos_stop = 1
+  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=$&k from=0.75u > /dev/null
+  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=LAST to=$&nmos_start > /dev/null
+  meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=LAST to=$&nmos_start > /dev/null
+  if pmos_start gt pmos_stop
+    meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=1 from=$&nmos_start > /dev/null
+  end
+  let tx_dead = min(tx_dead, nmos_start - pmos_stop)
+  let k = k + 1
+end
+let both_on = pmos_on * nmos_on
+meas tran both_on_time integ both_on from=0.75u > /dev/null
+if both_on_time gt 0
+  let tx_dead = -both_on_time
+end
+let tx_edges = pmos_starts + nmos_starts
+let tx_dead_ns = tx_dead/1n
 
 let arrival_first_ns = arrival_first/1n
 let arrival_last_ns = arrival_last/1n
@@ -105,5 +178,7 @@ echo "arrival_first_ns = $&arrival_first_ns"
 echo "arrival_last_ns = $&arrival_last_ns"
 echo "failures = $&failures"
 echo "tx_overlaps = $&tx_overlaps"
+echo "tx_edges = $&tx_edges"
+echo "tx_dead_ns = $&tx_dead_ns"
 .endc
 .end
