@@ -97,9 +97,9 @@ proc device {type args} {
     return $devices($key)
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation ""}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x] [g $y]
+    getcell $cell child 0 0 parent [g $x] [g $y] {*}$orientation
 }
 
 # Contact columns of a MOS unit sit one pitch apart, drain first. The pitch is
@@ -479,66 +479,116 @@ set x_vtrip [expr {[lindex $f2t 0] + 1.0}]
 strap $x_vtrip {P3.VTRIP N2b.VTRIP N2a.VTRIP N1.VTRIP} $y_bar_vtrip
 
 # CFB: five 50 fF cells in a row with a dummy at each end
-# Cell geometry relative to its origin: m3 plate +/-(W + 1.86)/2 by
-# +/-(L/2 + 0.2), top m4 from -hx + 0.395 to -hx + W, bottom-plate m4 stub
-# from hx - 0.5 to hx - 0.02.
+# Cell geometry relative to its origin, stub to the right: m3 plate
+# +/-(W + 1.86)/2 by +/-(L/2 + 0.2), capm from -hx + 0.2 to -hx + W + 0.2,
+# top m4 from -hx + 0.395 to -hx + W, bottom-plate m4 stub from hx - 0.5 to
+# hx - 0.02. Flipped cells mirror this about the origin.
 
+# Any metal of FBP beside G is a gain error, so the cells alternate in
+# orientation. Bottom-plate stubs face each other on one shared m3 plate, and
+# top plates face each other across a gap with no m3 in it. capm.11 keeps a
+# capm 1.34 um from foreign m3, which sets that gap at 1.54 um between capm
+# edges. The left dummy faces C1's top plate and sits on its own plate on VSS.
 set unit_cap [device cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1]
-set cfb_pitch 6.9
-set y_cfb [expr {$y_n1 + 7.1}]
-set y_bus_g $track_y(N1.G)
-set y_bus_fbp [expr {$y_n1 + 10.3}]
-set x_cfb0 1.5
 set cfb_half_x 3.355
-set cfb_xs {}
-for {set i 0} {$i < 7} {incr i} {
-    set x [expr {$x_cfb0 + $i * $cfb_pitch}]
-    place $unit_cap $x $y_cfb
-    lappend cfb_xs $x
+set cfb_half_y 2.625
+set stub_pitch [expr {2 * $cfb_half_x}]
+set top_pitch [expr {2 * 3.155 + 1.6}]
+set y_cfb [expr {$y_n1 + 7.3}]
+set x_cfb 2.0
+set cfb_cells {}
+foreach flip {1 0 1 0 1 0 1} {
+    place $unit_cap $x_cfb $y_cfb [expr {$flip ? "h" : ""}]
+    lappend cfb_cells [list $x_cfb $flip]
+    set x_cfb [expr {$x_cfb + ($flip ? $top_pitch : $stub_pitch)}]
 }
-# One m3 bottom plate runs under the whole row, so that no capm sees a foreign
-# m3 edge within 1.34 um and every cell has the same surroundings.
-rect m3 [expr {[lindex $cfb_xs 0] - $cfb_half_x}] [expr {$y_cfb - 2.625}] \
-    [expr {[lindex $cfb_xs end] + $cfb_half_x}] [expr {$y_cfb + 2.625}]
 
-set top_middle -0.73
-foreach x $cfb_xs i {0 1 2 3 4 5 6} {
-    set x_top [expr {$x + $top_middle}]
-    set x_stub [expr {$x + 3.095}]
-    if {$i == 0 || $i == 6} {
-        # dummy: top plate tied to its own bottom plate, so it holds no charge
-        rect m4 [expr {$x + 1.2}] [expr {$y_cfb - 0.5}] [expr {$x + 3.0}] [expr {$y_cfb + 0.5}]
+# dummies: top plate tied to its own stub
+foreach i {0 6} {
+    lassign [lindex $cfb_cells $i] x flip
+    set side [expr {$flip ? -1 : 1}]
+    rect m4 [expr {$x + $side * 1.2}] [expr {$y_cfb - 0.5}] [expr {$x + $side * 3.0}] [expr {$y_cfb + 0.5}]
+}
+
+# left dummy plate down to the VSS tap
+set x_tie [expr {[lindex $cfb_cells 0 0] - 2.75}]
+set y_tie [expr {$y_cfb - $cfb_half_y - 0.2}]
+via2 $x_tie $y_tie
+rect m2 [expr {$x_tie - 0.145}] $y_tap_n1top [expr {$x_tie + 0.145}] $y_tie
+via1 $x_tie $y_tap_n1top
+
+# stub pairs merged on m4 and joined to the driver by m2 under the row
+set y_fbp [expr {$y_cfb + 2.3}]
+set fbp_pairs {}
+foreach i {1 3 5} {
+    set x_pair [expr {[lindex $cfb_cells $i 0] + $cfb_half_x}]
+    rect m4 [expr {$x_pair - 0.5}] [expr {$y_cfb - 2.565}] [expr {$x_pair + 0.5}] [expr {$y_cfb + 2.565}]
+    via2 $x_pair $y_fbp
+    lappend fbp_pairs $x_pair
+}
+
+# G leaves each top plate downward at its gap side and drops to the input
+# row's gate track, so no G metal runs along the row.
+set y_bus_g $track_y(N1.G)
+set g_stubs {}
+foreach cell [lrange $cfb_cells 1 5] {
+    lassign $cell x flip
+    set x_stub [expr {$x + ($flip ? 2.81 : -2.81)}]
+    rect m4 [expr {$x_stub - 0.15}] $y_bus_g [expr {$x_stub + 0.15}] [expr {$y_cfb - 2.0}]
+    via23 $x_stub $y_bus_g
+    hook N1.G $x_stub
+    lappend g_stubs $x_stub
+}
+set x_g_first [expr {[lindex $g_stubs 0] - 0.15}]
+
+# VSS shield on m3 between the plates and the input row's gate track, 1.34 um
+# below the capm (capm.11), cut around the drops to G. Each piece reaches VSS
+# at the middle of a stub pair, where no capm is near, or through the dummy.
+set y_shield [expr {$y_cfb - 2.425 - 1.34}]
+set cuts [list [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}]]
+foreach x $g_stubs {
+    lappend cuts [expr {$x - 0.6}] [expr {$x + 0.6}]
+}
+lappend cuts [expr {[lindex $cfb_cells 6 0] + $cfb_half_x}]
+foreach {x1 x2} $cuts {
+    set tied {}
+    foreach x [concat $fbp_pairs [list $x_tie]] {
+        if {$x > $x1 && $x < $x2} {
+            lappend tied $x
+        }
+    }
+    if {[llength $tied] == 0} {
         continue
     }
-    rect m4 [expr {$x_top - 0.5}] $y_bus_g [expr {$x_top + 0.5}] $y_cfb
-    rect m4 [expr {$x_stub - 0.24}] $y_cfb [expr {$x_stub + 0.24}] $y_bus_fbp
-}
-set x_g_first [expr {[lindex $cfb_xs 1] + $top_middle - 0.5}]
-set x_g_last [expr {[lindex $cfb_xs 5] + $top_middle + 0.5}]
-hwire m4 $y_bus_g $x_g_first $x_g_last
-
-# The G bus lies over the input row's gate track and joins it through short
-# via stacks, which keeps their m3 1.34 um from the capm of the CFB cells.
-foreach i {2 4} {
-    set x [expr {[lindex $cfb_xs $i] + $top_middle}]
-    via23 $x $y_bus_g
-    hook N1.G $x
+    rect m3 $x1 [expr {$y_shield - 0.3}] $x2 $y_shield
+    foreach x $tied {
+        if {$x == $x_tie} {
+            rect m3 [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}] [expr {$y_shield - 0.3}] [expr {$x_tie + 0.3}] [expr {$y_cfb - $cfb_half_y}]
+            continue
+        }
+        via1 $x $y_tap_n1top
+        via2 $x [expr {$y_tap_n1top + 0.3}]
+        rect m3 [expr {$x - 0.19}] [expr {$y_shield - 0.3}] [expr {$x + 0.19}] [expr {$y_tap_n1top + 0.3}]
+    }
 }
 
 # feedback plate driver: PMOS to VREF above, NMOS to VDC below
 set x_driver 56.0
-set y_fbr [expr {$y_cfb + 1.6}]
-set y_fbd [expr {$y_cfb - 1.6}]
+set y_driver [expr {$y_n1 + 7.1}]
+set y_fbr [expr {$y_driver + 1.6}]
+set y_fbd [expr {$y_driver - 1.6}]
 place [device pfet_01v8 w 0.84 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbr + $switch_lift(pfet)}]
 place [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbd + $switch_lift(nfet)}]
 set x_fbp [expr {$x_driver - 0.22}]
 set x_source [expr {$x_driver + 0.22}]
 via1_column $x_fbp $y_fbr
 via1_column $x_fbp $y_fbd
-rect m2 [expr {$x_fbp - 0.13}] [expr {$y_fbd - 0.13}] [expr {$x_fbp + 0.13}] $y_bus_fbp
-via23 $x_fbp $y_bus_fbp
-set x_fbp_first [expr {[lindex $cfb_xs 1] + 3.095 - 0.24}]
-hwire m4 $y_bus_fbp $x_fbp_first [expr {$x_fbp + 0.25}]
+rect m2 [expr {$x_fbp - 0.13}] [expr {$y_fbd - 0.13}] [expr {$x_fbp + 0.13}] [expr {max($y_fbr, $y_fbp) + 0.15}]
+rect m2 [expr {[lindex $fbp_pairs end] - 0.25}] [expr {$y_fbp - 0.15}] [expr {$x_fbp + 0.13}] [expr {$y_fbp + 0.15}]
+foreach i {2 4} {
+    set xg [expr {[lindex $cfb_cells $i 0] + 3.955}]
+    rect m3 [expr {$xg - 1.0}] [expr {$y_cfb + 2.625 - 0.3}] [expr {$xg + 1.0}] [expr {$y_cfb + 2.625}]
+}
 via1_column $x_source $y_fbr
 via1_column $x_source $y_fbd
 rect m2 $x_source [expr {$y_fbr - 0.2}] $right [expr {$y_fbr + 0.2}]
@@ -607,7 +657,7 @@ paint_tracks
 set edge [expr {$left + 1.5}]
 label_pin VDD 1 m1 [expr {$right - 1}] [expr {$y_tap_p4 - 0.2}] $right [expr {$y_tap_p4 + 0.2}]
 label_pin VSS 2 m1 $left [expr {$y_tap_n2p - 0.2}] [expr {$left + 1}] [expr {$y_tap_n2p + 0.2}]
-label_pin G 3 m4 [expr {$x_g_first}] [expr {$y_bus_g - 0.25}] [expr {$x_g_first + 0.5}] [expr {$y_bus_g + 0.25}]
+label_pin G 3 m4 $x_g_first [expr {$y_bus_g + 0.3}] [expr {$x_g_first + 0.3}] [expr {$y_bus_g + 0.8}]
 label_pin OA 4 m2 [expr {$edge - 0.4}] [expr {$track_y(N2a.OUT) - 0.2}] $edge [expr {$track_y(N2a.OUT) + 0.2}]
 label_pin O 5 m3 [expr {$x_cf1 + $cf1_hx - 0.1}] $y_caps [expr {$x_cf2 - $cf2_hx + 0.1}] [expr {$y_caps + 0.5}]
 label_pin VTRIP 6 m2 [expr {$edge - 0.4}] [expr {$track_y(N1.VTRIP) - 0.2}] $edge [expr {$track_y(N1.VTRIP) + 0.2}]
