@@ -484,23 +484,36 @@ strap $x_vtrip {P3.VTRIP N2b.VTRIP N2a.VTRIP N1.VTRIP} $y_bar_vtrip
 # top m4 from -hx + 0.395 to -hx + W, bottom-plate m4 stub from hx - 0.5 to
 # hx - 0.02. Flipped cells mirror this about the origin.
 
-# Any metal of FBP beside G is a gain error, so the cells alternate in
-# orientation. Bottom-plate stubs face each other on one shared m3 plate, and
-# top plates face each other across a gap with no m3 in it. capm.11 keeps a
-# capm 1.34 um from foreign m3, which sets that gap at 1.54 um between capm
-# edges. The left dummy faces C1's top plate and sits on its own plate on VSS.
+# Every bit of FBP metal beside G adds to CFB, so the cells alternate in
+# orientation: stubs face stubs on a shared m3 plate, and top plates face top
+# plates across a gap with no m3 in it. The gap is 1.6 um between capm edges,
+# which keeps capm.11 (1.34 um from foreign m3) and leaves the m3 bridges at
+# the top of the gap 1.2 um long, clear of the wide-metal halo (met3.3c). The
+# left dummy faces C1's top plate, so it sits on its own plate on VSS.
 set unit_cap [device cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1]
 set cfb_half_x 3.355
 set cfb_half_y 2.625
-set stub_pitch [expr {2 * $cfb_half_x}]
-set top_pitch [expr {2 * 3.155 + 1.6}]
+set capm_far 3.155
+set top_gap 1.6
 set y_cfb [expr {$y_n1 + 7.3}]
 set x_cfb 2.0
 set cfb_cells {}
 foreach flip {1 0 1 0 1 0 1} {
     place $unit_cap $x_cfb $y_cfb [expr {$flip ? "h" : ""}]
     lappend cfb_cells [list $x_cfb $flip]
-    set x_cfb [expr {$x_cfb + ($flip ? $top_pitch : $stub_pitch)}]
+    if {$flip} {
+        set x_cfb [expr {$x_cfb + 2 * $capm_far + $top_gap}]
+    } else {
+        set x_cfb [expr {$x_cfb + 2 * $cfb_half_x}]
+    }
+}
+set gaps {}
+foreach i {0 2 4} {
+    lappend gaps [expr {[lindex $cfb_cells $i 0] + $capm_far + $top_gap / 2}]
+}
+set pairs {}
+foreach i {1 3 5} {
+    lappend pairs [expr {[lindex $cfb_cells $i 0] + $cfb_half_x}]
 }
 
 # dummies: top plate tied to its own stub
@@ -517,59 +530,51 @@ via2 $x_tie $y_tie
 rect m2 [expr {$x_tie - 0.145}] $y_tap_n1top [expr {$x_tie + 0.145}] $y_tie
 via1 $x_tie $y_tap_n1top
 
-# stub pairs merged on m4 and joined to the driver by m2 under the row
-set y_fbp [expr {$y_cfb + 2.3}]
-set fbp_pairs {}
-foreach i {1 3 5} {
-    set x_pair [expr {[lindex $cfb_cells $i 0] + $cfb_half_x}]
-    rect m4 [expr {$x_pair - 0.5}] [expr {$y_cfb - 2.565}] [expr {$x_pair + 0.5}] [expr {$y_cfb + 2.565}]
-    via2 $x_pair $y_fbp
-    lappend fbp_pairs $x_pair
+# stub pairs merged on m4, their plates bridged at the top of each gap
+foreach x $pairs {
+    rect m4 [expr {$x - 0.5}] [expr {$y_cfb - 2.565}] [expr {$x + 0.5}] [expr {$y_cfb + 2.565}]
 }
+foreach x [lrange $gaps 1 end] {
+    rect m3 [expr {$x - 1.0}] [expr {$y_cfb + $cfb_half_y - 0.3}] [expr {$x + 1.0}] [expr {$y_cfb + $cfb_half_y}]
+}
+set y_fbp [expr {$y_cfb + 2.3}]
+via2 [lindex $pairs end] $y_fbp
 
 # G leaves each top plate downward at its gap side and drops to the input
-# row's gate track, so no G metal runs along the row.
+# row's gate track in the middle of the gap, so no G metal runs along the row.
 set y_bus_g $track_y(N1.G)
-set g_stubs {}
-foreach cell [lrange $cfb_cells 1 5] {
-    lassign $cell x flip
-    set x_stub [expr {$x + ($flip ? 2.81 : -2.81)}]
-    rect m4 [expr {$x_stub - 0.15}] $y_bus_g [expr {$x_stub + 0.15}] [expr {$y_cfb - 2.0}]
-    via23 $x_stub $y_bus_g
-    hook N1.G $x_stub
-    lappend g_stubs $x_stub
-}
-set x_g_first [expr {[lindex $g_stubs 0] - 0.15}]
-
-# VSS shield on m3 between the plates and the input row's gate track, 1.34 um
-# below the capm (capm.11), cut around the drops to G. Each piece reaches VSS
-# at the middle of a stub pair, where no capm is near, or through the dummy.
-set y_shield [expr {$y_cfb - 2.425 - 1.34}]
-set cuts [list [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}]]
-foreach x $g_stubs {
-    lappend cuts [expr {$x - 0.6}] [expr {$x + 0.6}]
-}
-lappend cuts [expr {[lindex $cfb_cells 6 0] + $cfb_half_x}]
-foreach {x1 x2} $cuts {
-    set tied {}
-    foreach x [concat $fbp_pairs [list $x_tie]] {
-        if {$x > $x1 && $x < $x2} {
-            lappend tied $x
-        }
-    }
-    if {[llength $tied] == 0} {
-        continue
-    }
-    rect m3 $x1 [expr {$y_shield - 0.3}] $x2 $y_shield
-    foreach x $tied {
-        if {$x == $x_tie} {
-            rect m3 [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}] [expr {$y_shield - 0.3}] [expr {$x_tie + 0.3}] [expr {$y_cfb - $cfb_half_y}]
+foreach x_gap $gaps i {0 2 4} {
+    via23 $x_gap $y_bus_g
+    hook N1.G $x_gap
+    foreach cell [lrange $cfb_cells $i [expr {$i + 1}]] {
+        lassign $cell x flip
+        if {$x == [lindex $cfb_cells 0 0]} {
             continue
         }
-        via1 $x $y_tap_n1top
-        via2 $x [expr {$y_tap_n1top + 0.3}]
-        rect m3 [expr {$x - 0.19}] [expr {$y_shield - 0.3}] [expr {$x + 0.19}] [expr {$y_tap_n1top + 0.3}]
+        set x_drop [expr {$x + ($flip ? 2.81 : -2.81)}]
+        rect m4 [expr {$x_drop - 0.15}] [expr {$y_bus_g - 0.15}] [expr {$x_drop + 0.15}] [expr {$y_cfb - 2.0}]
+        rect m4 [expr {min($x_drop, $x_gap) - 0.15}] [expr {$y_bus_g - 0.15}] [expr {max($x_drop, $x_gap) + 0.15}] [expr {$y_bus_g + 0.15}]
     }
+}
+set x_g_first [expr {[lindex $cfb_cells 1 0] - 2.96}]
+
+# VSS shield on m3 between the plates and the input row's gate track, 1.34 um
+# below the capm (capm.11) and cut around the drops to G. Each piece reaches
+# VSS through the left dummy or in the middle of a stub pair, where no capm is
+# near enough to stop m3 rising to a via.
+set y_shield [expr {$y_cfb - 2.425 - 1.34}]
+set x_left [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}]
+set x_right [expr {[lindex $cfb_cells end 0] + $cfb_half_x}]
+foreach x1 [concat [list $x_left] $gaps] x2 [concat $gaps [list $x_right]] {
+    set x1 [expr {$x1 == $x_left ? $x1 : $x1 + 0.6}]
+    set x2 [expr {$x2 == $x_right ? $x2 : $x2 - 0.6}]
+    rect m3 $x1 [expr {$y_shield - 0.3}] $x2 $y_shield
+}
+rect m3 $x_left [expr {$y_shield - 0.3}] [expr {$x_tie + 0.3}] [expr {$y_cfb - $cfb_half_y}]
+foreach x $pairs {
+    via1 $x $y_tap_n1top
+    via2 $x [expr {$y_tap_n1top + 0.3}]
+    rect m3 [expr {$x - 0.19}] [expr {$y_shield - 0.3}] [expr {$x + 0.19}] [expr {$y_tap_n1top + 0.3}]
 }
 
 # feedback plate driver: PMOS to VREF above, NMOS to VDC below
@@ -584,11 +589,7 @@ set x_source [expr {$x_driver + 0.22}]
 via1_column $x_fbp $y_fbr
 via1_column $x_fbp $y_fbd
 rect m2 [expr {$x_fbp - 0.13}] [expr {$y_fbd - 0.13}] [expr {$x_fbp + 0.13}] [expr {max($y_fbr, $y_fbp) + 0.15}]
-rect m2 [expr {[lindex $fbp_pairs end] - 0.25}] [expr {$y_fbp - 0.15}] [expr {$x_fbp + 0.13}] [expr {$y_fbp + 0.15}]
-foreach i {2 4} {
-    set xg [expr {[lindex $cfb_cells $i 0] + 3.955}]
-    rect m3 [expr {$xg - 1.0}] [expr {$y_cfb + 2.625 - 0.3}] [expr {$xg + 1.0}] [expr {$y_cfb + 2.625}]
-}
+rect m2 [expr {[lindex $pairs end] - 0.25}] [expr {$y_fbp - 0.15}] [expr {$x_fbp + 0.13}] [expr {$y_fbp + 0.15}]
 via1_column $x_source $y_fbr
 via1_column $x_source $y_fbd
 rect m2 $x_source [expr {$y_fbr - 0.2}] $right [expr {$y_fbr + 0.2}]
