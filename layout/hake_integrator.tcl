@@ -489,12 +489,13 @@ strap $x_vtrip {P3.VTRIP N2b.VTRIP N2a.VTRIP N1.VTRIP} $y_bar_vtrip
 # plates across a gap with no m3 in it. The gap is 1.6 um between capm edges,
 # which keeps capm.11 (1.34 um from foreign m3) and leaves the m3 bridges at
 # the top of the gap 1.2 um long, clear of the wide-metal halo (met3.3c). The
-# left dummy faces C1's top plate, so it sits on its own plate on VSS.
+# left dummy faces a top plate, so it sits on its own plate on VSS.
 set unit_cap [device cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1]
 set cfb_half_x 3.355
 set cfb_half_y 2.625
 set capm_far 3.155
 set top_gap 1.6
+# as far from the gate track as capm.11 allows under CF2's plate
 set y_cfb [expr {$y_n1 + 7.3}]
 set x_cfb 2.0
 set cfb_cells {}
