@@ -545,16 +545,16 @@ via2 [lindex $pairs end] $y_fbp
 
 # G leaves each top plate downward at its gap side and drops to the input
 # row's gate track in the middle of the gap, so no G metal runs along the row.
-set y_bus_g $track_y(N1.G)
+set y_gate_track $track_y(N1.G)
 foreach x_gap $gaps cells {1 {2 3} {4 5}} {
-    via23 $x_gap $y_bus_g
+    via23 $x_gap $y_gate_track
     hook N1.G $x_gap
     foreach i $cells {
         lassign [lindex $cfb_cells $i] x flip
         set x_drop [expr {$x + ($flip ? 2.81 : -2.81)}]
-        rect m4 [expr {$x_drop - 0.15}] [expr {$y_bus_g - 0.15}] [expr {$x_drop + 0.15}] [expr {$y_cfb - 2.0}]
-        rect m4 [expr {min($x_drop, $x_gap) - 0.15}] [expr {$y_bus_g - 0.15}] \
-            [expr {max($x_drop, $x_gap) + 0.15}] [expr {$y_bus_g + 0.15}]
+        rect m4 [expr {$x_drop - 0.15}] [expr {$y_gate_track - 0.15}] [expr {$x_drop + 0.15}] [expr {$y_cfb - 2.0}]
+        rect m4 [expr {min($x_drop, $x_gap) - 0.15}] [expr {$y_gate_track - 0.15}] \
+            [expr {max($x_drop, $x_gap) + 0.15}] [expr {$y_gate_track + 0.15}]
     }
 }
 set x_g_label [expr {[lindex $cfb_cells 1 0] - 2.96}]
@@ -659,7 +659,7 @@ paint_tracks
 set edge [expr {$left + 1.5}]
 label_pin VDD 1 m1 [expr {$right - 1}] [expr {$y_tap_p4 - 0.2}] $right [expr {$y_tap_p4 + 0.2}]
 label_pin VSS 2 m1 $left [expr {$y_tap_n2p - 0.2}] [expr {$left + 1}] [expr {$y_tap_n2p + 0.2}]
-label_pin G 3 m4 $x_g_label [expr {$y_bus_g + 0.3}] [expr {$x_g_label + 0.3}] [expr {$y_bus_g + 0.8}]
+label_pin G 3 m4 $x_g_label [expr {$y_gate_track + 0.3}] [expr {$x_g_label + 0.3}] [expr {$y_gate_track + 0.8}]
 label_pin OA 4 m2 [expr {$edge - 0.4}] [expr {$track_y(N2a.OUT) - 0.2}] $edge [expr {$track_y(N2a.OUT) + 0.2}]
 label_pin O 5 m3 [expr {$x_cf1 + $cf1_hx - 0.1}] $y_caps [expr {$x_cf2 - $cf2_hx + 0.1}] [expr {$y_caps + 0.5}]
 label_pin VTRIP 6 m2 [expr {$edge - 0.4}] [expr {$track_y(N1.VTRIP) - 0.2}] $edge [expr {$track_y(N1.VTRIP) + 0.2}]
