@@ -97,9 +97,9 @@ proc device {type args} {
     return $devices($key)
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation ""}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [g $x] [g $y]
+    getcell $cell child 0 0 parent [g $x] [g $y] {*}$orientation
 }
 
 # Contact columns of a MOS unit sit one pitch apart, drain first. The pitch is
@@ -479,66 +479,118 @@ set x_vtrip [expr {[lindex $f2t 0] + 1.0}]
 strap $x_vtrip {P3.VTRIP N2b.VTRIP N2a.VTRIP N1.VTRIP} $y_bar_vtrip
 
 # CFB: five 50 fF cells in a row with a dummy at each end
-# Cell geometry relative to its origin: m3 plate +/-(W + 1.86)/2 by
-# +/-(L/2 + 0.2), top m4 from -hx + 0.395 to -hx + W, bottom-plate m4 stub
-# from hx - 0.5 to hx - 0.02.
+# Cell geometry relative to its origin, stub to the right: m3 plate
+# +/-(W + 1.86)/2 by +/-(L/2 + 0.2), capm from -hx + 0.2 to -hx + W + 0.2,
+# top m4 from -hx + 0.395 to -hx + W, bottom-plate m4 stub from hx - 0.5 to
+# hx - 0.02. Flipped cells mirror this about the origin.
 
+# Every bit of FBP metal beside G adds to CFB, so the cells alternate in
+# orientation: stubs face stubs on a shared m3 plate, and top plates face top
+# plates across a gap with no m3 in it. The gap is 1.6 um between capm edges,
+# which keeps capm.11 (1.34 um from foreign m3) and leaves the m3 bridges at
+# the top of the gap 1.2 um long, clear of the wide-metal halo (met3.3c). The
+# left dummy faces a top plate, so it sits on its own plate on VSS.
 set unit_cap [device cap_mim_m3_1 w 4.85 l 4.85 nx 1 ny 1]
-set cfb_pitch 6.9
-set y_cfb [expr {$y_n1 + 7.1}]
-set y_bus_g $track_y(N1.G)
-set y_bus_fbp [expr {$y_n1 + 10.3}]
-set x_cfb0 1.5
 set cfb_half_x 3.355
-set cfb_xs {}
-for {set i 0} {$i < 7} {incr i} {
-    set x [expr {$x_cfb0 + $i * $cfb_pitch}]
-    place $unit_cap $x $y_cfb
-    lappend cfb_xs $x
-}
-# One m3 bottom plate runs under the whole row, so that no capm sees a foreign
-# m3 edge within 1.34 um and every cell has the same surroundings.
-rect m3 [expr {[lindex $cfb_xs 0] - $cfb_half_x}] [expr {$y_cfb - 2.625}] \
-    [expr {[lindex $cfb_xs end] + $cfb_half_x}] [expr {$y_cfb + 2.625}]
-
-set top_middle -0.73
-foreach x $cfb_xs i {0 1 2 3 4 5 6} {
-    set x_top [expr {$x + $top_middle}]
-    set x_stub [expr {$x + 3.095}]
-    if {$i == 0 || $i == 6} {
-        # dummy: top plate tied to its own bottom plate, so it holds no charge
-        rect m4 [expr {$x + 1.2}] [expr {$y_cfb - 0.5}] [expr {$x + 3.0}] [expr {$y_cfb + 0.5}]
-        continue
+set cfb_half_y 2.625
+set capm_far 3.155
+set top_gap 1.6
+# as far from the gate track as capm.11 allows under CF2's plate
+set y_cfb [expr {$y_n1 + 7.3}]
+set x_cfb 2.0
+set cfb_cells {}
+foreach flip {1 0 1 0 1 0 1} {
+    place $unit_cap $x_cfb $y_cfb [expr {$flip ? "h" : ""}]
+    lappend cfb_cells [list $x_cfb $flip]
+    if {$flip} {
+        set x_cfb [expr {$x_cfb + 2 * $capm_far + $top_gap}]
+    } else {
+        set x_cfb [expr {$x_cfb + 2 * $cfb_half_x}]
     }
-    rect m4 [expr {$x_top - 0.5}] $y_bus_g [expr {$x_top + 0.5}] $y_cfb
-    rect m4 [expr {$x_stub - 0.24}] $y_cfb [expr {$x_stub + 0.24}] $y_bus_fbp
 }
-set x_g_first [expr {[lindex $cfb_xs 1] + $top_middle - 0.5}]
-set x_g_last [expr {[lindex $cfb_xs 5] + $top_middle + 0.5}]
-hwire m4 $y_bus_g $x_g_first $x_g_last
+set gaps {}
+foreach i {0 2 4} {
+    lappend gaps [expr {[lindex $cfb_cells $i 0] + $capm_far + $top_gap / 2}]
+}
+set pairs {}
+foreach i {1 3 5} {
+    lappend pairs [expr {[lindex $cfb_cells $i 0] + $cfb_half_x}]
+}
 
-# The G bus lies over the input row's gate track and joins it through short
-# via stacks, which keeps their m3 1.34 um from the capm of the CFB cells.
-foreach i {2 4} {
-    set x [expr {[lindex $cfb_xs $i] + $top_middle}]
-    via23 $x $y_bus_g
-    hook N1.G $x
+# dummies: top plate tied to its own bottom plate, so they hold no charge
+foreach i {0 6} {
+    lassign [lindex $cfb_cells $i] x flip
+    set side [expr {$flip ? -1 : 1}]
+    rect m4 [expr {$x + $side * 1.2}] [expr {$y_cfb - 0.5}] [expr {$x + $side * 3.0}] [expr {$y_cfb + 0.5}]
+}
+
+# left dummy plate down to the VSS tap
+set x_tie [expr {[lindex $cfb_cells 0 0] - 2.75}]
+set y_tie [expr {$y_cfb - $cfb_half_y - 0.2}]
+via2 $x_tie $y_tie
+rect m2 [expr {$x_tie - 0.145}] $y_tap_n1top [expr {$x_tie + 0.145}] $y_tie
+via1 $x_tie $y_tap_n1top
+
+# stub pairs merged on m4, their plates bridged at the top of each gap
+foreach x $pairs {
+    rect m4 [expr {$x - 0.5}] [expr {$y_cfb - 2.565}] [expr {$x + 0.5}] [expr {$y_cfb + 2.565}]
+}
+foreach x [lrange $gaps 1 end] {
+    rect m3 [expr {$x - 1.0}] [expr {$y_cfb + $cfb_half_y - 0.3}] [expr {$x + 1.0}] [expr {$y_cfb + $cfb_half_y}]
+}
+
+# FBP reaches the driver from the last pair alone, along the top of the row
+set y_fbp [expr {$y_cfb + 2.3}]
+via2 [lindex $pairs end] $y_fbp
+
+# G leaves each top plate downward at its gap side and drops to the input
+# row's gate track in the middle of the gap, so no G metal runs along the row.
+set y_gate_track $track_y(N1.G)
+foreach x_gap $gaps cells {1 {2 3} {4 5}} {
+    via23 $x_gap $y_gate_track
+    hook N1.G $x_gap
+    foreach i $cells {
+        lassign [lindex $cfb_cells $i] x flip
+        set x_drop [expr {$x + ($flip ? 2.81 : -2.81)}]
+        rect m4 [expr {$x_drop - 0.15}] [expr {$y_gate_track - 0.15}] [expr {$x_drop + 0.15}] [expr {$y_cfb - 2.0}]
+        rect m4 [expr {min($x_drop, $x_gap) - 0.15}] [expr {$y_gate_track - 0.15}] \
+            [expr {max($x_drop, $x_gap) + 0.15}] [expr {$y_gate_track + 0.15}]
+    }
+}
+set x_g_label [expr {[lindex $cfb_cells 1 0] - 2.96}]
+
+# VSS shield on m3 between the plates and the input row's gate track, 1.34 um
+# below the capm (capm.11) and cut around the drops to G. Each piece reaches
+# VSS through the left dummy or in the middle of a stub pair, where no capm is
+# near enough to stop m3 rising to a via.
+set y_shield [expr {$y_cfb - 2.425 - 1.34}]
+set x_left [expr {[lindex $cfb_cells 0 0] - $cfb_half_x}]
+set x_right [expr {[lindex $cfb_cells end 0] + $cfb_half_x}]
+foreach x1 [concat [list $x_left] $gaps] x2 [concat $gaps [list $x_right]] {
+    set x1 [expr {$x1 == $x_left ? $x1 : $x1 + 0.6}]
+    set x2 [expr {$x2 == $x_right ? $x2 : $x2 - 0.6}]
+    rect m3 $x1 [expr {$y_shield - 0.3}] $x2 $y_shield
+}
+rect m3 $x_left [expr {$y_shield - 0.3}] [expr {$x_tie + 0.3}] [expr {$y_cfb - $cfb_half_y}]
+foreach x $pairs {
+    via1 $x $y_tap_n1top
+    via2 $x [expr {$y_tap_n1top + 0.3}]
+    rect m3 [expr {$x - 0.19}] [expr {$y_shield - 0.3}] [expr {$x + 0.19}] [expr {$y_tap_n1top + 0.3}]
 }
 
 # feedback plate driver: PMOS to VREF above, NMOS to VDC below
 set x_driver 56.0
-set y_fbr [expr {$y_cfb + 1.6}]
-set y_fbd [expr {$y_cfb - 1.6}]
+set y_driver [expr {$y_n1 + 7.1}]
+set y_fbr [expr {$y_driver + 1.6}]
+set y_fbd [expr {$y_driver - 1.6}]
 place [device pfet_01v8 w 0.84 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbr + $switch_lift(pfet)}]
 place [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0] $x_driver [expr {$y_fbd + $switch_lift(nfet)}]
 set x_fbp [expr {$x_driver - 0.22}]
 set x_source [expr {$x_driver + 0.22}]
 via1_column $x_fbp $y_fbr
 via1_column $x_fbp $y_fbd
-rect m2 [expr {$x_fbp - 0.13}] [expr {$y_fbd - 0.13}] [expr {$x_fbp + 0.13}] $y_bus_fbp
-via23 $x_fbp $y_bus_fbp
-set x_fbp_first [expr {[lindex $cfb_xs 1] + 3.095 - 0.24}]
-hwire m4 $y_bus_fbp $x_fbp_first [expr {$x_fbp + 0.25}]
+rect m2 [expr {$x_fbp - 0.13}] [expr {$y_fbd - 0.13}] [expr {$x_fbp + 0.13}] [expr {max($y_fbr, $y_fbp) + 0.15}]
+rect m2 [expr {[lindex $pairs end] - 0.25}] [expr {$y_fbp - 0.15}] [expr {$x_fbp + 0.13}] [expr {$y_fbp + 0.15}]
 via1_column $x_source $y_fbr
 via1_column $x_source $y_fbd
 rect m2 $x_source [expr {$y_fbr - 0.2}] $right [expr {$y_fbr + 0.2}]
@@ -607,7 +659,7 @@ paint_tracks
 set edge [expr {$left + 1.5}]
 label_pin VDD 1 m1 [expr {$right - 1}] [expr {$y_tap_p4 - 0.2}] $right [expr {$y_tap_p4 + 0.2}]
 label_pin VSS 2 m1 $left [expr {$y_tap_n2p - 0.2}] [expr {$left + 1}] [expr {$y_tap_n2p + 0.2}]
-label_pin G 3 m4 [expr {$x_g_first}] [expr {$y_bus_g - 0.25}] [expr {$x_g_first + 0.5}] [expr {$y_bus_g + 0.25}]
+label_pin G 3 m4 $x_g_label [expr {$y_gate_track + 0.3}] [expr {$x_g_label + 0.3}] [expr {$y_gate_track + 0.8}]
 label_pin OA 4 m2 [expr {$edge - 0.4}] [expr {$track_y(N2a.OUT) - 0.2}] $edge [expr {$track_y(N2a.OUT) + 0.2}]
 label_pin O 5 m3 [expr {$x_cf1 + $cf1_hx - 0.1}] $y_caps [expr {$x_cf2 - $cf2_hx + 0.1}] [expr {$y_caps + 0.5}]
 label_pin VTRIP 6 m2 [expr {$edge - 0.4}] [expr {$track_y(N1.VTRIP) - 0.2}] $edge [expr {$track_y(N1.VTRIP) + 0.2}]
