@@ -129,7 +129,9 @@ These findings and their fixes follow the same form.
      - INTRST is resampled inside hake_phases on the falling clock edge, so R moves only in the
        gap before phase 2, and DP1's reset term waits for DP2 to fall.
      - reset timing bench (INTRST 0 to 5 ns after CLK in 0.1 ns steps, 0.1 ns edge, every
-       corner), rows reset_order and reset_tx_overlap; phase_order_reset on the phases bench.
+       corner), rows reset_order, reset_tx_overlap and reset_tx_dead, with the TX overlap read
+       from the TX switches' currents; phase_order_reset and phase_tx_overlap on the phases
+       bench.
    * - R14
      - The convert bench added its 100 fF one cycle into the conversion, so every reading was
        1.04 fF low.
@@ -161,7 +163,8 @@ These findings and their fixes follow the same form.
        timing bench, bias_headroom_below, bias_headroom_above, bias_input_drain, bias_source_drop and
        bias_settle on the bias bench, comparator_offset (20 mismatch samples), comparator_decisions
        and comparator_set on the comparator bench, ctrl_cosim_errors on the controller's
-       co-simulation bench. The array bench has no row yet.
+       co-simulation bench, array_msb and array_lsb on the array bench, phase_tx_overlap and
+       phase_tx_dead on the phases bench.
      - ``signoff run signoff/hake.toml`` prints each of them.
 
 Design failures met on the way
@@ -292,8 +295,9 @@ Looser time-step tolerance
 MIM cells and Magic's design rules
    The CFB cells were first drawn at a 7.1 um pitch with separate bottom plates, which broke the
    1.34 um clearance from a MIM to foreign metal3, and the G via stack under the CFB row broke it
-   too. The row now sits on one metal3 plate with the dummies on FBP, CF1's and CF2's bottom
-   plates are joined over CF2's height, and G runs over the input row's gate track.
+   too. The row then moved onto one metal3 plate (since redrawn, see the note on the wiring across
+   CFB), CF1's and CF2's bottom plates are joined over CF2's height, and G runs over the input
+   row's gate track.
 
 Switch fingers and clock coupling
    The unused lower gate contacts of the single-finger switches were under the minimum metal1
@@ -331,11 +335,48 @@ Extraction counted the MIM's own plates
    Magic's technology file for the kit orders the MIM's plane above every metal, so it does not
    see the top plate between metal3 and metal4, and it extracted the metal4 over metal3 inside
    each MIM as wiring capacitance on top of the device: 215 fF on CF1, 89 fF on CF2 and 18.3 fF on
-   CFB (4 to 7 %). One 50 fF cell alone read 2.47 fF of it, and the charge step at tt read 46.6 fF
-   for 50 fF. ``make layout`` now extracts with a copy of that file in which the MIM's plane lies
-   between metal3 and metal4 (layout/shield_mim.py), which brings the cell to 0.55 fF, and
-   signoff/hake.toml lists the result as the integrator's own extracted netlist (1149 fF of
-   wiring against 1442 fF in Magic's own, which signoff's pex check accepts).
+   CFB (4 to 7 %). One 50 fF cell alone read 2.47 fF of it. ``make layout`` now extracts with a
+   copy of that file in which the MIM's plane lies between metal3 and metal4
+   (layout/shield_mim.py), which brings the cell to 0.55 fF, and signoff/hake.toml lists the
+   result as the integrator's own extracted netlist (1149 fF of wiring against 1442 fF in Magic's
+   own, which signoff's pex check accepts). The charge step at tt still read 47.0 fF for 50 fF
+   after this, because of the wiring across CFB (next note).
+
+Wiring capacitance across CFB
+   The reading is the electrode in units of CFB, so capacitance between G and FBP beyond the five
+   cells is a gain error. The first row put all seven cells on one metal3 plate at a 6.9 um
+   pitch, each bottom-plate stub 0.6 um from the next cell's top plate, with a metal4 riser from
+   every stub to an FBP bus and a metal4 G bus under the row. That gave 8.54 fF across CFB
+   (3.4 %), and the conversion at the cal point plus 100 fF read one count low (-6.77 fF at tt,
+   -11.98 fF at 2.85 pF and ss_cold). The cells now alternate in orientation, so stubs face
+   stubs on a shared plate and top plates face top plates across a 1.6 um gap with no metal3 in
+   it. The pairs are bridged at the top of each gap, one metal2 line joins them to the plate
+   driver, G drops to the gate track in the middle of each gap, and a metal3 strip on VSS lies
+   between the plates and the gate track. The extraction now gives 3.52 fF (1.4 %), of which 2.77
+   fF is inside the kit's five cells, and G's total falls from 130.1 to 129.0 fF. Two details of
+   the redraw: Magic's 0.4 um halo on metal3 wider than 3 um needs the bridges 1.2 um long, and
+   the left dummy, which now faces a top plate, has its own plate on VSS.
+
+TX overlap watched on the generator's old outputs
+   The phases and reset timing benches counted TX overlap on DP1B and DP2, which drove the TX
+   switches before the TX drive was resized, and still loaded them with the old switch gates.
+   The TX drive is now its own subcircuit, hake_txdrive, which both benches drive into the
+   channel benches' drive line and a 2.9 pF electrode. Overlap is read from the two switches'
+   channel currents and the dead time from their gates.
+
+Reset timing bench stepped over the TX edges
+   Under the bench's 10 ns step limit ngspice took one 7 ns step across a whole TXP edge at
+   ss_cold, and the dead time read 18.4 to 24 ns from cycle to cycle where the phases bench reads
+   24.5 ns. Breakpoints every 1 ns over the 35 ns after each clock edge give 24.1 ns at every
+   edge, for about 2.8 minutes of processor time a corner instead of 75 s.
+
+Array bench windows across the plate releases
+   The array bench's windows started after DP1 had released the plates and ended after DP2B had,
+   so both releases' injection was counted and the 16-unit bit read 4.4 to 9.6 fF above 16 units.
+   The channel opens its integrator switches before each release, so the injection cancels over
+   the cycle. The windows now run from just before one release to just before the next, and the
+   bits are read against a 16-unit reference of the same cell, because the capacitor corners move
+   the cell by about 15 % each way.
 
 Fingers slowed the channel benches
    Magic writes every finger as a transistor, 438 of them in the integrator against 14 in the
