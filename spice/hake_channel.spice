@@ -15,7 +15,13 @@ xcmp VDD VSS O VTRIP STROBE SETB Q QB hake_comparator
 xph VDD VSS CLK RSTI Q QB I1 V2 R DP1 DP1B DP2 DP2B FBUPB FBDN STROBE SETB hake_phases
 
 * baseline array
-xarr VDD VSS RX VREF VDC DP1 DP2B C4 C3 C2 C1 C0 hake_array
+* Its plates settle through 8.5 kOhm on each rail, 24 ns at 2.8 pF, so that the array's charge
+* reaches G about as fast as the electrode's does through the sense line. Switched straight from
+* VREF and VDC, a 2.85 pF baseline threw O 0.75 V off the trip point at each phase start at ss,
+* -40 C, outside the amplifier's window.
+xarr VDD VSS RX VREFA VDCA DP1 DP2B C4 C3 C2 C1 C0 hake_array
+xrar VREF VREFA VSS sky130_fd_pr__res_high_po W=1 L=25
+xrad VDC VDCA VSS sky130_fd_pr__res_high_po W=1 L=25
 
 * TX drive
 xtx VDD VSS VREF VDC DP1 DP2B TX hake_txdrive

@@ -24,7 +24,8 @@ The integrator is a parasitic-insensitive correlated-double-sampling circuit: CF
 | hake_phases | cells/hake_phases.sch | non-overlapping phases, strobe, plate drives, INTRST resampled on the falling clock edge, set latch |
 | hake_array | cells/hake_array.sch | 31 units of 100 fF (two 50 fF MIM cells each), binary, PMOS and NMOS plate drivers |
 | hake_integrator | spice/hake_integrator.spice, layout/hake_integrator.tcl | amplifier, CF1, CF2, CFB and the switches at the summing node; drawn in Magic |
-| hake_channel | spice/hake_channel.spice | the whole channel with the TX drive, input buffers and wire loads |
+| hake_txdrive | spice/hake_txdrive.spice | TX drive: a 48 um PMOS to VREF in its own well and an 8 um NMOS to VDC, each behind an inverter |
+| hake_channel | spice/hake_channel.spice | the whole channel with the array's rail resistors, input buffers and wire loads |
 | hake_ctrl | rtl/hake_ctrl.sv | start-up search and ones counter, run in ngspice through d_cosim and Icarus |
 
 The reading of a conversion of N cycles with code C and a count of ones is 100 fF x C + 250 fF x (2 ones - N + 1) / N, in units of the on-chip 50 fF cell. The benches build their electrodes from the same cell, so every reading is a ratio to it.
@@ -57,7 +58,7 @@ The channel bench took 12 min 16 s at ss_cold on one thread (`signoff sim signof
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells share one bottom plate in a row with a dummy cell at each end. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
