@@ -58,7 +58,7 @@ The channel bench took 12 min 16 s at ss_cold on one thread (`signoff sim signof
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make extract` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
@@ -71,7 +71,7 @@ Two commands cover normal use, the first at the typical corner and the second fo
     make channel CORNER=tt VDD=1.8 TEMP=27
     make test
 
-`make extract` draws the integrator core and checks it (DRC, LVS and the extracted netlist in build/layout); `make all` and `make test` run it too. `make channel` runs the channel and charge benches together and prints the charge step at five inputs and one closed-loop code. `make cal CX=1.55p` runs the start-up search alone, and `make mc CORNER=ss VDD=1.62` runs the 40 fixed-seed mismatch samples of the amplifier. A bad CORNER, VDD, TEMP or CX stops with a message.
+`make layout` draws the integrator core and checks it (DRC, LVS and the extracted netlist in build/layout), and `make extract` runs the channel bench at typical on that extracted core; `make all`, `make test` and the bench targets build the layout first, because signoff/hake.toml simulates the drawn integrator. `make channel` runs the channel and charge benches together and prints the charge step at five inputs and one closed-loop code. `make cal CX=1.55p` runs the start-up search alone, and `make mc CORNER=ss VDD=1.62` runs the 40 fixed-seed mismatch samples of the amplifier. A bad CORNER, VDD, TEMP or CX stops with a message.
 
 `make test` runs the short known-answer tests of the project's own measurement code and then `signoff run` on each configuration in signoff/. The `signoff` tool is required: it is the project's sign-off, it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
