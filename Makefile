@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -64,6 +64,24 @@ mc: netlists layout
 	$(check_corner)
 	$(call check_range,VDD,$(VDD),1.62,1.98)
 	signoff sim signoff/hake.toml amp -j $(JOBS) --corner $(corner_$(CORNER)) --at vdd=$(VDD) --samples 40
+
+# The corners between the signed-off ones, one run of each block's shortest bench at each, written
+# to doc/crossings.rst. The cal bench runs without mismatch because its mismatch row asks for
+# typical alone and eight samples at five crossings would take over an hour. A run that misses a row
+# still leaves its values for the table, so only a run with none stops the loop.
+crossings: netlists rtl layout
+	@rm -rf build/crossings
+	@for bench in phases bias amp array comparator reset_timing cal; do \
+	  extra=$$([ $$bench = cal ] && echo '--at cx=1.55p --samples 0'); \
+	  for corner in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings/hake_crossings.toml); do \
+	    out=build/crossings/$${corner}_$$bench; \
+	    command="signoff sim signoff/crossings/hake_crossings.toml $$bench --corner $$corner -j 2 $$extra --out $$out"; \
+	    echo "$$command"; $$command || test -s $$out/spec/values.csv || exit 1; \
+	    echo "$$command" > $$out/command; \
+	    echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" > $$out/commit; \
+	  done; \
+	done
+	python3 -m measure.crossings_table build/crossings doc/crossings.rst
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
