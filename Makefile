@@ -78,7 +78,7 @@ crossings: netlists rtl layout
 	    command="signoff sim signoff/crossings/hake_crossings.toml $$bench --corner $$corner -j 2 $$extra --out $$out"; \
 	    echo "$$command"; $$command || test -s $$out/spec/values.csv || exit 1; \
 	    echo "$$command" > $$out/command; \
-	    echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')" > $$out/commit; \
+	    echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells spice benches rtl layout measure signoff ':!measure/crossings_table.py' || echo ' with local changes')" > $$out/commit; \
 	  done; \
 	done
 	python3 -m measure.crossings_table build/crossings doc/crossings.rst
