@@ -384,6 +384,13 @@ Fingers slowed the channel benches
    instance with m and with their summed junctions, which is exact in ngspice, and drops the
    dummies whose terminals are all on one net.
 
+Comparator slower than the gap at two crossings
+   The phase generator's non-overlap gap follows the resistors and capacitors, and the
+   StrongARM's decision time at VTRIP's common mode follows the transistors. At ss, -40 C with the
+   passives low, and at ff, 1.98 V, -40 C, a 0.16 mV decision (16 to 21 ns and 13 to 16 ns over
+   mismatch) outlasts the 15.2 ns and 12.3 ns left in the gap after the strobe (doc/crossings.rst).
+   Every decision in those runs was right. It is open, with the comparator's speed.
+
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
    same name after each transient, and the offset bisection read nonsense. Control vectors must
