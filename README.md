@@ -32,29 +32,30 @@ The reading of a conversion of N cycles with code C and a count of ones is 100 f
 
 ## Results
 
-All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit 0e13aec (a second clean-clone run of a129ae7 gave the same values in every row), on the schematic (xschem leaf cells and the SPICE levels above them, with junction areas and estimated wire loads; the drawn integrator is signed off on its own, below, but the channel benches do not simulate it yet). Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
+All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit aa48368. The channel benches (channel, charge, convert, parasitic, cal, supply) and the stability bench simulate the drawn integrator from its extracted netlist and every other block from its schematic; signoff's table calls such a mixed run "schematic" because not every cell is drawn. The block benches simulate schematics. Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: 128-cycle code after the search, 1.55 pF | within +/-10 fF | -1.17 fF | tt | met (schematic) |
-| function: the same at every corner | within +/-10 fF | -1.17 fF | every corner | met (schematic) |
-| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.068 fF | ff_hot | met (schematic; the row asks for the extracted core) |
-| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -1.56 fF | every corner | met (schematic; the row asks for the extracted core) |
-| conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | -6.77 fF | ss_cold, 2.85 pF | met (schematic) |
-| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.21 fF | ff_hot | met (schematic) |
-| cal_time and cal_residual at 1.55 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | every corner | met (schematic) |
-| cal_time_ends and cal_residual_ends at 0.35 and 2.85 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | tt | met (schematic) |
+| function_tt: 128-cycle code after the search, 1.55 pF | within +/-10 fF | -1.17 fF | tt | met (drawn integrator) |
+| function: the same at every corner | within +/-10 fF | -1.17 fF | every corner | met (drawn integrator) |
+| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.120 fF | ff_hot | met (drawn integrator) |
+| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -6.77 fF | tt | met (drawn integrator) |
+| conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | -6.77 fF | tt and ff_hot, 2.85 pF | met (drawn integrator) |
+| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.09 fF | ff_hot | met (drawn integrator) |
+| cal_time and cal_residual at 1.55 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | every corner | met (drawn integrator) |
+| cal_time_ends and cal_residual_ends at 0.35 and 2.85 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | tt | met (drawn integrator) |
+| cal_residual_mismatch (own row): 8 mismatch samples | -25 to 125 fF | 50 fF in every sample | tt | met (drawn integrator) |
 | amp_gain_lv, 40 samples at -40 and 85 C | at least 60 dB | 66.6 dB | ss_cold, 85 C | met (schematic) |
 | amp_swing_lv, 40 samples at -40 and 85 C | at least 0.5 V | 0.563 V | ss_cold, 85 C | met (schematic) |
-| pm_phase1, hold phase | at least 55 deg | 89.9 deg | ss_cold | met (schematic) |
-| pm_phase2, integrate phase | at least 55 deg | 101.7 deg | ss_cold | met (schematic) |
-| supply_current at 1 MHz | at most 100 uA | 83.2 uA | tt | met (schematic) |
-| parasitic_30p (stretch) | within +/-8 fF | -42.1 fF | tt | missed (schematic), gates nothing |
+| pm_phase1, hold phase | at least 55 deg | 91.9 deg | ss_cold | met (drawn integrator) |
+| pm_phase2, integrate phase | at least 55 deg | 101.6 deg | ss_cold | met (drawn integrator) |
+| supply_current at 1 MHz | at most 100 uA | 83.3 uA | tt | met (drawn integrator) |
+| parasitic_30p (stretch) | within +/-8 fF | -44.2 fF | tt | missed, gates nothing |
 | model_agreement, noise_256 (stretch), logic and flow rows | | not measured | | open: not built |
 
-The project's own rows on the block benches are all met in the same run: the non-overlap gaps (14.0 to 25.0 ns), the switch order at each phase end and at the end of the reset (at least 0.17 ns), the reset timing sweep (no overwritten or unforced decision, no TX overlap), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, and the controller's co-simulation. The verdict is SIGNOFF OPEN: what failed is exactly the rows of parts not built yet, listed in signoff/pending with every other open item. The three planted faults are caught: the VBNC diode left at minimum width by amp_swing_lv (every 85 C sample misses the swing), the amplifier's current source at twice its multiplier by supply_current, and the replica's drains on the main cascode node in the layout by LVS. The drawn integrator's own configuration passes (below). The whole CI run took 44 min 42 s on 8 cores.
+The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), and at 1.55 pF and tt the analog error lies close to a step: an earlier run of the same circuit on this machine read -1.56 fF there, one step higher. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.8 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), and the controller's co-simulation. signoff/hake.toml ends in SIGNOFF OPEN once the fault below is listed: the spec rows that fail are exactly those of parts not built yet. Of the two planted circuit faults, the VBNC diode left at minimum width is caught by amp_swing_lv. The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches now take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration. The whole CI run took 48 min 42 s on 8 cores with two other simulations running beside it, and the spec check alone 45 min.
 
-The channel bench took 12 min 16 s at ss_cold on one thread (`signoff sim signoff/hake.toml channel --corner ss_cold -j 1`, commit d9a090b, with two small simulations running beside it), far over the 4 minutes set for any bench at one corner and listed as open.
+The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, far over the 4 minutes set for any bench at one corner and listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
 
 ## Layout
 
@@ -62,7 +63,7 @@ The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that 
 
 ![integrator core](doc/integrator_layout.png)
 
-signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS and the hold-phase phase margin on the extracted netlist. The channel benches still simulate the integrator's schematic with estimated wire loads; see the open items.
+signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold), with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
 
 ## Using it
 
