@@ -53,13 +53,13 @@ All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci
 | parasitic_30p (stretch) | within +/-8 fF | -44.2 fF | tt | missed, gates nothing |
 | model_agreement, noise_256 (stretch), logic and flow rows | | not measured | | open: not built |
 
-The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), and at 1.55 pF and tt the analog error lies close to a step: an earlier run of the same circuit on this machine read -1.56 fF there, one step higher. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.8 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), and the controller's co-simulation. signoff/hake.toml ends in SIGNOFF OPEN once the fault below is listed: the spec rows that fail are exactly those of parts not built yet. Of the two planted circuit faults, the VBNC diode left at minimum width is caught by amp_swing_lv. The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches now take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration. The whole CI run took 48 min 42 s on 8 cores with two other simulations running beside it, and the spec check alone 45 min.
+The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), and at 1.55 pF and tt the analog error lies close to a step: an earlier run of the same circuit on this machine read -1.56 fF there, one step higher. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.8 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), and the controller's co-simulation. In that run signoff/hake.toml ended in SIGNOFF FAIL on the fault below, which is now listed; its spec rows that fail are exactly those of parts not built yet. Of the two planted circuit faults, the VBNC diode left at minimum width is caught by amp_swing_lv. The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches now take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration. The whole CI run took 48 min 42 s on 8 cores with two other simulations running beside it, and the spec check alone 45 min.
 
 The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, far over the 4 minutes set for any bench at one corner and listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` in the clean-clone CI run of 0e13aec). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make extract` writes).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` on commit 60d3062). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make layout` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
