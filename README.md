@@ -63,7 +63,7 @@ The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that 
 
 ![integrator core](doc/integrator_layout.png)
 
-signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold), with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
+signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold). Run on its own for commit 60d3062 (the CI run above stopped after signoff/hake.toml) it ends in SIGNOFF PASS, with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
 
 ## Using it
 
