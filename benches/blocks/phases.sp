@@ -38,10 +38,6 @@ csetb setb 0 10f
 
 .include benches/blocks/tx_load.spice
 
-* TX gates counted as on 0.2 V past their switches' sources (VREF for the PMOS, VDC for the NMOS)
-.csparam tx_pmos_on={vref - 0.2}
-.csparam tx_nmos_on={vdc + 0.2}
-
 .control
 save all @m.xtx.xtxp.msky130_fd_pr__pfet_01v8[id] @m.xtx.xtxn.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 6u
@@ -120,56 +116,11 @@ let tx_overlap = tx_through_ua gt 1
 echo "tx_through_ua = $&tx_through_ua"
 echo "tx_overlap = $&tx_overlap"
 
-* TX dead time at every edge after 0.75 us, from the gate of the switch going off to the
-* gate of the one coming on. Where both gates are on together it is the time they overlap, with a
-* minus sign, and it fails when the record has no edge of either switch.
-let pmos_on = v(xtx.txp) lt tx_pmos_on
-let nmos_on = v(xtx.txn) gt tx_nmos_on
-let last = length(pmos_on) - 1
-let settled = time[1,$&last] gt 0.75u
-let pmos_starts = floor(mean((pmos_on[1,$&last] gt pmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
-let nmos_starts = floor(mean((nmos_on[1,$&last] gt nmos_on[0,$&last - 1]) * settled)*$&last + 0.5)
-let tx_dead = 2*((pmos_starts gt 0) and (nmos_starts gt 0)) - 1
-let k = 1
-while k le pmos_starts
-  let pmos_start = 0
-  let nmos_start = 0
-  let nmos_stop = 1
-  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=$&k from=0.75u > /dev/null
-  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=LAST to=$&pmos_start > /dev/null
-  meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=LAST to=$&pmos_start > /dev/null
-  if nmos_start gt nmos_stop
-    meas tran nmos_stop when v(xtx.txn)=tx_nmos_on fall=1 from=$&pmos_start > /dev/null
-  end
-  let tx_dead = min(tx_dead, pmos_start - nmos_stop)
-  let k = k + 1
-end
-let k = 1
-while k le nmos_starts
-  let nmos_start = 0
-  let pmos_start = 0
-  let pmos_stop = 1
-  meas tran nmos_start when v(xtx.txn)=tx_nmos_on rise=$&k from=0.75u > /dev/null
-  meas tran pmos_start when v(xtx.txp)=tx_pmos_on fall=LAST to=$&nmos_start > /dev/null
-  meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=LAST to=$&nmos_start > /dev/null
-  if pmos_start gt pmos_stop
-    meas tran pmos_stop when v(xtx.txp)=tx_pmos_on rise=1 from=$&nmos_start > /dev/null
-  end
-  let tx_dead = min(tx_dead, nmos_start - pmos_stop)
-  let k = k + 1
-end
-let both_on = pmos_on * nmos_on
-meas tran both_on_time integ both_on from=0.75u > /dev/null
-if both_on_time gt 0
-  let tx_dead = -both_on_time
-end
-let tx_edges = pmos_starts + nmos_starts
-let tx_dead_ns = tx_dead/1n
-echo "tx_edges = $&tx_edges"
-echo "tx_dead_ns = $&tx_dead_ns"
 
 meas tran idd avg i(vsupply) from=1u to=4u > /dev/null
 let idd_ua = -idd*1e6
 echo "idd_ua = $&idd_ua"
 .endc
+
+.include benches/blocks/tx_dead.control
 .end
