@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings logic
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings logic datasheet
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -92,6 +92,10 @@ unit:
 
 test: unit netlists rtl layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+# doc/datasheet.md and its plots from the last `make test`, which leaves its runs in build/signoff
+datasheet:
+	python3 -m measure.datasheet build doc
 
 # integrator layout: drawing, Magic's and KLayout's DRC, netgen LVS and the extracted netlist
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
