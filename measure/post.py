@@ -203,6 +203,18 @@ def bench_parasitic(waves, vdd, cx_ff):
     }
 
 
+def reset_levels(time, o, vtrip, reset, vdd, until):
+    """O where each integrator reset before until ends, 5 ns before the reset switch opens (R falls):
+    lowest and highest level in V, and the largest distance from VTRIP in mV."""
+    ends = crossings(time, reset, vdd / 2, rising=False)
+    ends = ends[ends < until]
+    if ends.size == 0:
+        raise WaveError('no reset ended before the search was done')
+    at_end = sample(time, o, ends - 5e-9)
+    offset = at_end - sample(time, vtrip, ends - 5e-9)
+    return float(at_end.min()), float(at_end.max()), 1e3 * float(np.max(np.abs(offset)))
+
+
 def bench_cal(waves, vdd, cx_ff):
     cycles = Cycles(waves, vdd)
     release = first_rise(waves, 'v(rstn_s)', vdd / 2)
@@ -215,14 +227,12 @@ def bench_cal(waves, vdd, cx_ff):
     }
     for index, count in enumerate(cycles.trials()[:5]):
         figures['ones_trial%d' % (index + 1)] = count
-    time, o, intrst, vref, vdc, vdd_node = need(waves, 'time', 'v(xdut.o)', 'v(intrst)', 'v(vref)', 'v(vdc)', 'v(vdd)')
-    ends = crossings(time, intrst, vdd / 2, rising=False)
-    ends = ends[ends < cal]
-    if ends.size == 0:
-        raise WaveError('no reset ended before the search was done')
-    at_end = sample(time, o, ends - 5e-9)
-    figures['o_reset_min_v'] = float(at_end.min())
-    figures['o_reset_max_v'] = float(at_end.max())
+    time, o, vtrip, reset, vref, vdc, vdd_node = need(
+        waves, 'time', 'v(xdut.o)', 'v(xdut.vtrip)', 'v(xdut.r)', 'v(vref)', 'v(vdc)', 'v(vdd)')
+    lowest, highest, offset = reset_levels(time, o, vtrip, reset, vdd, cal)
+    figures['o_reset_min_v'] = lowest
+    figures['o_reset_max_v'] = highest
+    figures['o_reset_offset_mv'] = offset
     figures['vref_over_vdd_mv'] = 1e3 * float(np.max(vref - vdd_node))
     figures['vdc_over_vdd_mv'] = 1e3 * float(np.max(vdc - vdd_node))
     return figures

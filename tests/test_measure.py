@@ -182,5 +182,30 @@ class PostTest(unittest.TestCase):
         self.assertAlmostEqual(post.spice_number('2e-12'), 2e-12)
 
 
+class ResetLevelTest(unittest.TestCase):
+    def record(self, levels):
+        """R high for the first half of each microsecond; O sits at 0.6 V plus the given level
+        while R is high and at 1.0 V otherwise; VTRIP is 0.6 V."""
+        time = np.arange(0, len(levels) * PERIOD, STEP)
+        index = np.minimum((time // PERIOD).astype(int), len(levels) - 1)
+        high = (time % PERIOD) < PERIOD / 2
+        reset = np.where(high, VDD, 0.0)
+        o = np.where(high, 0.6 + np.array(levels)[index], 1.0)
+        return time, o, np.full(time.size, 0.6), reset
+
+    def test_levels_at_the_end_of_each_reset_in_either_order(self):
+        for levels in ([0.05, -0.02], [-0.02, 0.05]):
+            time, o, vtrip, reset = self.record(levels + [0.0])
+            lowest, highest, offset = post.reset_levels(time, o, vtrip, reset, VDD, 2e-6)
+            self.assertAlmostEqual(lowest, 0.58)
+            self.assertAlmostEqual(highest, 0.65)
+            self.assertAlmostEqual(offset, 50.0)
+
+    def test_no_reset_before_the_end_fails(self):
+        time, o, vtrip, reset = self.record([0.05, 0.0])
+        with self.assertRaises(waves.WaveError):
+            post.reset_levels(time, o, vtrip, reset, VDD, 0.3e-6)
+
+
 if __name__ == '__main__':
     unittest.main()
