@@ -1,4 +1,4 @@
-hake_comparator: input offset at the trip point, decision time, SETB override
+hake_comparator: input offset at the trip point, decision time, kickback, SETB override
 
 * supply, with a sensor for the comparator alone
 vsupply vdd 0 {vdd}
@@ -99,6 +99,14 @@ let delay_ns = 0
 let delay_range_ns = 0
 let supply_average = 0
 let idd_ua = 0
+let o_base = 0
+let o_high = 1
+let o_low = -1
+let vtrip_base = 0
+let vtrip_high = 1
+let vtrip_low = -1
+let kick_o_uv = 0
+let kick_vtrip_uv = 0
 
 op
 let supply = v(vdd)
@@ -205,6 +213,17 @@ end
 let delay_ns = delay/1n
 let delay_range_ns = delay_range/1n
 
+* kickback on O and VTRIP over the strobe at 4.5 us and its release, with INP held since 3.751 us
+* the limits start 1 V out, so a failed meas shows as a kick of 1 V
+meas tran o_base find v(inp) at=4.45u > /dev/null
+meas tran o_high max v(inp) from=4.45u to=5.45u > /dev/null
+meas tran o_low min v(inp) from=4.45u to=5.45u > /dev/null
+meas tran vtrip_base find v(vtrip) at=4.45u > /dev/null
+meas tran vtrip_high max v(vtrip) from=4.45u to=5.45u > /dev/null
+meas tran vtrip_low min v(vtrip) from=4.45u to=5.45u > /dev/null
+let kick_o_uv = max(o_high - o_base, o_base - o_low)/1u
+let kick_vtrip_uv = max(vtrip_high - vtrip_base, vtrip_base - vtrip_low)/1u
+
 * average comparator current over ten strobes
 meas tran supply_average avg i(vsense) from=1u to=11u > /dev/null
 let idd_ua = supply_average/1u
@@ -220,5 +239,7 @@ echo "delay_range_ns = $&delay_range_ns"
 echo "errors = $&errors"
 echo "set_errors = $&set_errors"
 echo "idd_ua = $&idd_ua"
+echo "kick_o_uv = $&kick_o_uv"
+echo "kick_vtrip_uv = $&kick_vtrip_uv"
 .endc
 .end
