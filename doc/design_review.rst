@@ -323,8 +323,25 @@ Comparator benched at the wrong common mode
    0.64 V). There the input pair carries a few microamperes, and a decision at 0.16 mV takes 14.6
    to 18 ns from strobe to Q (up to 20.4 ns over mismatch), against 0.8 to 2.3 ns at VDD/2. At
    ff_hot that is later than DP1, which follows the strobe by 13.9 ns. The bench now takes VTRIP
-   from the replica. Every decision in these runs was still right, and the latch timing is an open
-   item.
+   from the replica. Every decision in these runs was still right, and the latch was then resized
+   (next note).
+
+Comparator resized for VTRIP's common mode
+   At VTRIP the input pair runs in weak inversion, so its width sets the decision time. An 18/0.35
+   NMOS pair in four fingers, with 10/0.35 dummies whose source and drain sit on the buffered
+   clock, decides 0.16 mV in 3.9 ns at tt, 5.7 ns at ss_cold and 2.8 ns at ff_hot. The dummies lift
+   both gates by about 24 mV as the strobe rises and cancel most of the kick of the falling drains,
+   which leaves 0.4 to 0.7 mV on O and 0.8 to 1.6 mV on VTRIP. Two versions failed on the way. A
+   PMOS pair resolved within one time step of the reset timing bench at ff_hot and got decisions
+   30 mV from the trip point wrong. With the drains and the outputs precharged together, an output
+   left high shared its charge with an empty drain at the end of a strobe and pulsed the
+   set-reset latch, so the drains now precharge straight from STROBE and the outputs from the
+   clock buffer. The wider pair's offset is 4.5 mV sigma at tt, 11.3 mV worst over 20 samples
+   against the 23 mV budget. The rows comparator_delay (at most 6.9 ns, half of the 13.8 ns from
+   the strobe to DP1 at ff_hot) and comparator_delay_mismatch (20 samples at ss_cold) hold it. In
+   single channel runs with it, the 96-cycle conversion read -1.56 fF at tt and +3.65 fF at
+   2.85 pF and ss_cold, the 128-cycle code -1.17 fF at ff_hot, and the search at ff_hot left
+   50 fF.
 
 Comparator offset larger than its estimate
    The schematic's estimate was about 1.5 mV of offset sigma. Twenty samples at each corner give
