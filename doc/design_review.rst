@@ -408,6 +408,13 @@ Comparator slower than the gap at two crossings
    mismatch) outlasts the 15.2 ns and 12.3 ns left in the gap after the strobe (doc/crossings.rst).
    Every decision in those runs was right. It is open, with the comparator's speed.
 
+Reset level read half a cycle early
+   The cal bench read O 5 ns before INTRST fell and found it 0.14 to 0.17 V above the trip point
+   at ss_cold (1.27 V in one mismatch sample). Since INTRST is resampled on the falling clock edge
+   (R13), the reset switch stays on for another half cycle after INTRST falls, so that reading was
+   taken with O still on its way. The bench now reads O 5 ns before R falls: 0.6423 V, 0.09 mV
+   from VTRIP, at ss_cold and 1.55 pF (o_reset_offset_mv).
+
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
    same name after each transient, and the offset bisection read nonsense. Control vectors must
