@@ -50,7 +50,10 @@ of this project. Where that bench or run does not exist yet, the table says so.
      - Budget of 1 fF unsettled charge at both phase ends at ss_cold, which needs an amplifier gm
        of about 1.3 mS with its input in weak inversion.
      - parasitic and convert rows at ss_cold; the parasitic_30p stretch row. The parasitic bench
-       at 500 kHz has not been run yet.
+       at 500 kHz (``--at tper=2u``, one run each, commit 572d029) reads 3.01 fF at tt and 2.05 fF
+       at ss_cold with 10 pF, against 0.82 and 0.21 fF at 1 MHz, so at 10 pF the shift is not
+       limited by settling. With 30 pF at tt it reads +1.00 fF against -44.2 fF at 1 MHz, so the
+       stretch row's miss is the sense line's settling.
    * - R5
      - The readout Cb + CFB (2 ones / N - 1) has a one-sided quantization error of up to 5.2 fF
        at 96 cycles, leaving nothing for settling in the 10 fF budget.
@@ -414,6 +417,12 @@ Reset level read half a cycle early
    (R13), the reset switch stays on for another half cycle after INTRST falls, so that reading was
    taken with O still on its way. The bench now reads O 5 ns before R falls: 0.6423 V, 0.09 mV
    from VTRIP, at ss_cold and 1.55 pF (o_reset_offset_mv).
+
+Parasitic shift grows at a slower clock
+   At 500 kHz the 10 pF parasitic shift is larger than at 1 MHz (3.01 against 0.82 fF at tt,
+   2.05 against 0.21 fF at ss_cold), which settling cannot explain. A term that grows with the
+   length of a phase, such as leakage on a held node, would fit, but it has not been traced. Both
+   figures are inside the 8 fF limit.
 
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
