@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings flow
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -82,6 +82,10 @@ crossings: netlists rtl layout
 	  done; \
 	done
 	python3 -m measure.crossings_table build/crossings doc/crossings.rst
+
+# the controller through the stock sky130hd flow into build/flow, then its routing checks and timing
+flow:
+	bash flow/run.sh
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
