@@ -19,10 +19,10 @@ set_load 0.0017 [all_outputs]
 set_max_transition 1.5 [current_design]
 
 # BIT from the comparator
-# The strobe follows the rising edge, and the slowest decision took 20.4 ns,
-# so BIT is settled 30 ns after the edge. It next moves when the set latch
-# forces a one at the start of phase 2, at least the 10 ns non-overlap gap
-# after the falling edge on which the controller samples it.
+# The strobe follows the rising edge by a few gates and the slowest decision
+# seen took 21 ns, so BIT is settled 30 ns after the edge. It next moves when
+# the set latch forces a one as phase 2 starts, at least the 10 ns non-overlap
+# gap after the falling edge on which the controller samples it.
 set_input_delay -clock clk -max 30.0 [get_ports bit_in]
 set_input_delay -clock clk -clock_fall -min 10.0 -add_delay [get_ports bit_in]
 

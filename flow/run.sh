@@ -18,7 +18,7 @@ for tool in make yosys openroad sta; do
 done
 test -f "$FLOW_HOME/Makefile" || fail "no OpenROAD flow in $FLOW_HOME"
 
-# The machine is shared with other jobs, so the flow takes two cores at most.
+# two cores at most, to leave room for the simulations beside it
 cores=$(nproc)
 if [ "$cores" -gt 2 ]; then
     cores=2
@@ -56,6 +56,27 @@ figure() {
         END { if (found != 1) exit 1; print value }' "$2" || fail "no single figure $1 in $2"
 }
 
+# Slacks are rounded down to whole picoseconds, so that a small negative
+# slack never prints as zero.
+picoseconds() {
+    awk -v slack="$1" 'BEGIN { ps = int(slack * 1000); if (ps > slack * 1000) ps--; printf "%.3f", ps / 1000 }'
+}
+
+# the platform's KLayout deck on the final GDS
+"${orfs[@]}" drc > drc.log 2>&1 || fail "the flow's KLayout DRC stopped, see $out/drc.log"
+klayout_drc=$(python3 - "$REPORTS_DIR/6_drc.lyrdb" <<'END'
+import sys
+import xml.etree.ElementTree as tree
+
+report = tree.parse(sys.argv[1]).getroot()
+categories = report.find("categories")
+items = report.find("items")
+if categories is None or len(categories) == 0 or items is None:
+    sys.exit(f"{sys.argv[1]} names no rules")
+print(len(items))
+END
+) || fail "no marker count in the KLayout DRC report"
+
 # routing checks
 openroad -no_init -no_splash -exit "$root/flow/routed.tcl" > routed.log 2>&1 || fail "routing checks stopped, see $out/routed.log"
 drc=$(figure drc_violations routed.log)
@@ -67,6 +88,7 @@ cells=$(figure cells routed.log)
 setup=
 hold=
 electrical=0
+corners=
 for corner in slow fast; do
     LIBERTY=$(setting "$(tr a-z A-Z <<< "$corner")_LIB_FILES")
     export LIBERTY
@@ -76,15 +98,20 @@ for corner in slow fast; do
     corner_hold=$(figure hold_slack_ns "timing_$corner.log")
     corner_electrical=$(figure electrical_violations "timing_$corner.log")
     electrical=$((electrical + corner_electrical))
-    printf 'setup_slack_%s_ns = %.3f\nhold_slack_%s_ns = %.3f\n' "$corner" "$corner_setup" "$corner" "$corner_hold"
+    corners+="setup_slack_${corner}_ns = $(picoseconds "$corner_setup")"$'\n'
+    corners+="hold_slack_${corner}_ns = $(picoseconds "$corner_hold")"$'\n'
     setup=$(awk -v a="$corner_setup" -v b="${setup:-$corner_setup}" 'BEGIN { print (a < b) ? a : b }')
     hold=$(awk -v a="$corner_hold" -v b="${hold:-$corner_hold}" 'BEGIN { print (a < b) ? a : b }')
 done
 
-printf 'setup_slack_ns = %.3f\nhold_slack_ns = %.3f\n' "$setup" "$hold"
+# figures, once every step has run
+printf '%s' "$corners"
+echo "setup_slack_ns = $(picoseconds "$setup")"
+echo "hold_slack_ns = $(picoseconds "$hold")"
 echo "drc_violations = $drc"
 echo "antenna_violations = $antenna"
 echo "unrouted_nets = $unrouted"
 echo "violations = $((drc + antenna + unrouted))"
+echo "klayout_drc_violations = $klayout_drc"
 echo "electrical_violations = $electrical"
 echo "cells = $cells"
