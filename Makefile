@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings logic datasheet
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings logic flow datasheet
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -86,6 +86,10 @@ crossings: netlists rtl layout
 # the controller's testbench and reset test in Icarus, as the ctrl bench runs them
 logic:
 	benches/logic/ctrl.sh
+
+# the controller through the stock sky130hd flow into build/flow, then its routing checks and timing
+flow:
+	bash flow/run.sh
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
