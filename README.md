@@ -65,6 +65,14 @@ The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that 
 
 signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold). Run on its own for commit 60d3062 (the CI run above stopped after signoff/hake.toml) it ends in SIGNOFF PASS, with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
 
+## Controller
+
+hake_ctrl is checked in two ways besides the channel benches, which run it in ngspice through d_cosim. The ctrl bench (`make logic`, benches/logic) compiles it with Icarus against a behavioural channel that keeps the transistor channel's timing: the strobe on the rising clock edge, BIT 20 ns later, INTRST resampled on the falling edge and the first decision after a reset forced to one. The testbench works out its own expected search and counts and checks the search at 1 fF either side of all 31 code boundaries with 0 and +/-23 mV of comparator offset, a sweep of r across the boundaries of codes 16 and 15 in 1 fF steps (the code must flip within 2 fF of r = 0), conversions of 96, 128 and 256 cycles, a start during a conversion, and a reset in every state. The reset test starts from unknown inputs and asserts rst_n again in every state, and counts every output that is not 0 or 1 afterwards. A signoff sim of the bench at commit af36523 gave 1761 checks with no failure and no unknown output.
+
+`make flow` takes hake_ctrl through the stock sky130hd OpenROAD flow into build/flow (flow/run.sh), stopping after the routed and filled block because the flow's own `make lvs` fails as installed. It then counts the router's DRC violations on the final database, antenna violations and unrouted nets, runs the platform's KLayout DRC, and times the routed netlist with OpenSTA one corner at a time (ss at 1.60 V and ff at 1.95 V, both -40 C, the kit's nearest views to the supply range) with a 5 % derate on the clock at 1 MHz. On the flow's own runs the block has 238 logic cells and no violation, with a worst setup slack of 2.709 ns and a worst hold slack of 0.251 ns.
+
+![routed controller](doc/hake_ctrl_routed.png)
+
 ## Using it
 
 Two commands cover normal use, the first at the typical corner and the second for every check:
