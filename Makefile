@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings model model_reading model_threshold
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -82,6 +82,20 @@ crossings: netlists rtl layout
 	  done; \
 	done
 	python3 -m measure.crossings_table build/crossings doc/crossings.rst
+
+# the error and noise model at typical: its block runs, the model and the transistors' five-point step
+MODEL_RUN := build/model
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/parameters.json
+
+model: netlists rtl layout
+	@rm -rf $(MODEL_RUN)
+	signoff sim signoff/hake.toml model --corner tt -j 2 --out $(MODEL_RUN) || test -s $(MODEL_PARAMETERS)
+
+# Long records of the model, too long for CI. Each runs the model bench first, so that its
+# parameters come from this tree, and writes a plot and a page with the figure into doc/. A missed
+# row of the model bench still leaves its parameters, and the records are written all the same.
+model_reading model_threshold: model
+	python3 -m model.records $(@:model_%=%) $(MODEL_PARAMETERS) doc
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
