@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from measure import post, readout
+from measure.waves import WaveError
 
 from . import blocks, channel, netlist, spice
 from .spice import SpiceError
@@ -91,7 +92,7 @@ def main():
 
         # transistors, at the model's code
         measured = blocks.transistor_steps(folder, fixed, cp, code, LEAD_CYCLES, SEGMENT_CYCLES, period)
-    except (SpiceError, readout.ReadoutError, OSError) as error:
+    except (SpiceError, WaveError, readout.ReadoutError, OSError) as error:
         print('model: %s' % error, file=sys.stderr)
         return 1
     if not np.all(np.isfinite(modelled)) or not np.isfinite(noise_ff):

@@ -22,7 +22,7 @@ CELLS_PER_UNIT = 2
 CELL_SHAPE = (4.85, 4.85)
 PHASE_END_LEAD = 1.5e-9
 INTEGRATOR_DECK = 'benches/model/integrator.sp'
-PLAIN = ('trap', '10n', '50n')
+PLAIN = ('gear', '10n', '50n')
 FINE = ('gear', '5n', '20n')
 RECORD_VECTORS = ['v(clk)', 'v(xdut.o)', 'v(xdut.vtrip)', 'v(bit)', 'v(intrst)']
 FLIGHT_VECTORS = ['v(ke)', 'v(re)', 'v(rx)', 'v(vref)', 'v(vdc)', 'v(xdut.vrefa)', 'v(xdut.vdca)']
@@ -138,14 +138,17 @@ def noise(folder, cells, cp, code, period):
     result = {}
     for phase in ('hold', 'integrate'):
         frequency, density = spectrum(os.path.join(folder, 'noise_%s.dat' % phase))
-        result[phase] = math.sqrt(sampled_variance(frequency, density, period))
+        variance = sampled_variance(frequency, density, period)
+        if not variance > 0:
+            raise SpiceError('noise: no noise in the %s phase' % phase)
+        result[phase] = math.sqrt(variance)
     return result
 
 
 def integrator_run(folder, name, electrode, cp, code, cycles, period, vectors=(), fine=False):
     """The channel at a fixed code with the given electrode lines: a reset in the second cycle
     after the bias settles, then cycles more. Returns the record, its cycles and the reset's index.
-    fine selects gear and short steps, else the charge bench's integration is used."""
+    fine selects short steps, else the charge bench's 10 ns and 50 ns."""
     start = deck_parameter(INTEGRATOR_DECK, 't_clk')
     reset = start + period
     stop = reset + (cycles + 2) * period

@@ -1,13 +1,14 @@
 """Known answers for each term of the channel model, and its refusal of bad simulation output."""
 
-import dataclasses
+import contextlib
+import io
 import os
 import tempfile
 import unittest
 
 import numpy as np
 
-from model import blocks, channel, netlist, spice
+from model import bench, blocks, channel, netlist, spice
 
 PF = 1e-12
 FF = 1e-15
@@ -221,6 +222,14 @@ class SimulationOutputTest(unittest.TestCase):
                         os.environ.pop(name, None)
                     else:
                         os.environ[name] = value
+
+    def test_bench_without_its_corner_fails(self):
+        saved = {name: os.environ.pop(name) for name in list(os.environ) if name.startswith('SIGNOFF_')}
+        try:
+            with contextlib.redirect_stderr(io.StringIO()):
+                self.assertEqual(bench.main(), 1)
+        finally:
+            os.environ.update(saved)
 
     def test_missing_setting_fails(self):
         saved = os.environ.pop('SIGNOFF_HEADER', None)

@@ -1,9 +1,10 @@
 * hake-sense model: the channel at a fixed code with one reset, no controller
 * The model sets cp, code4 to code0 and t_reset, and writes the electrode lines and the record.
 .param tper=1u t_ramp=4u t_clk=5u
-* The model sets the integration method and steps: the charge bench's for steps of O, and gear
-* where the charge in flight is read, since trapezoidal integration rings there by 0.3 mV from point
-* to point on the drive plate and the array rails.
+* Gear integration, with shorter steps where the charge in flight is read. With the trapezoidal
+* rule the drive plate and the array rails ring by 0.3 mV from point to point, and under signoff's
+* ngspice settings a 10 ns / 50 ns run at tt had hake_phases hold R high through one phase 1 with
+* INTRST low, which the same run with gear did not.
 .options klu method=@METHOD@
 .include spice/hake_channel.spice
 
