@@ -81,7 +81,7 @@ def reading(parameters, record, folder, source):
              '%.2f (%s)' % (worst_ideal[cycles], verdict(worst_ideal[cycles], cycles)),
              '%.2f (%s)' % (worst[cycles], verdict(worst[cycles], cycles))] for cycles in READING_CYCLES]
     slope = np.polyfit(r_values, errors[128], 1)[0]
-    text = page('Model reading over the residual', source, record, [
+    text = page('reading', 'Model reading over the residual', source, record, [
         'A conversion from a reset reads Cb + CFB (2 ones - N + 1) / N (hake-sense design review, R5). '
         'The model converts an electrode r fF above the baseline of code %d, for r from %d to %d fF in '
         '1 fF steps, at 96 and 128 cycles. The error is the reading less the electrode, both in units '
@@ -117,7 +117,7 @@ def threshold(parameters, record, folder, source):
                    'R = CX - %d FF (FF)' % (THRESHOLD_CODE * 100), 'CODE')
     found = ('between %.0f and %.0f fF, taken as %.1f fF' % (value - 0.5, value + 0.5, value)
              if value is not None else 'not found: the code does not step once across the sweep')
-    text = page('Model search threshold', source, record, [
+    text = page('threshold', 'Model search threshold', source, record, [
         'The start-up search keeps a bit when 8 or more of its 16 decisions are ones, so the last '
         'bit flips where the electrode equals the trial baseline (hake-sense design review, R3). The '
         'model runs the whole search for electrodes r fF above %d fF, r from %d to %d fF in 1 fF '
@@ -143,17 +143,15 @@ def table(headers, rows):
     return [rule, line(headers), rule] + [line(row) for row in rows] + [rule]
 
 
-def page(title, source, record, body):
+def page(name, title, source, record, body):
     commit, folder = source
-    return '\n'.join([
-        title, '=' * len(title), ''] + body + [
-        '',
-        'Made by the model with the parameters of the model bench at %s (run folder %s, commit %s), '
-        'amplifier gain %.1f dB, comparator offset %.3f mV, switch charge %.3f fF a cycle. Every '
-        'figure here is the model\'s.' % (record.get('corner', '?'), folder, commit,
-                                           20 * np.log10(record['gain']), 1e3 * record['comparator_offset'],
-                                           record['switch_charge'] / record['drive'] / record['cfb'] * readout.CFB_FF),
-        ''])
+    switch_ff = record['switch_charge'] / record['drive'] / record['cfb'] * readout.CFB_FF
+    made = ('Written by make model_%s (model/records.py) with the parameters that the model bench found '
+            'at %s in the same make run (run folder %s, commit %s): amplifier gain %.1f dB, comparator '
+            'offset %.3f mV, switch charge %.3f fF a cycle. Every figure here is the model\'s.'
+            % (name, record.get('corner', '?'), folder, commit, 20 * np.log10(record['gain']),
+               1e3 * record['comparator_offset'], switch_ff))
+    return '\n'.join([title, '=' * len(title), ''] + body + ['', made, ''])
 
 
 RECORDS = {'reading': reading, 'threshold': threshold}
