@@ -113,7 +113,7 @@ def threshold(parameters, record, folder, source):
     image = 'model_threshold.png'
     plot.line_plot(os.path.join(folder, image), [(r_values, codes, 'blue', 'dots')],
                    THRESHOLD_RANGE_FF, (THRESHOLD_CODE - 2, THRESHOLD_CODE + 1),
-                   'MODEL SEARCH: CODE AGAINST R ACROSS THE CODE %d BOUNDARY' % THRESHOLD_CODE,
+                   'MODEL SEARCH ACROSS THE CODE %d BOUNDARY' % THRESHOLD_CODE,
                    'R = CX - %d FF (FF)' % (THRESHOLD_CODE * 100), 'CODE')
     found = ('between %.0f and %.0f fF, taken as %.1f fF' % (value - 0.5, value + 0.5, value)
              if value is not None else 'not found: the code does not step once across the sweep')
