@@ -27,7 +27,8 @@ NOMINAL_CELL = post.CELL_FF * 1e-15
 
 def parameters(folder, cx, cp, period):
     """Every model parameter, each from a simulation in this run."""
-    text = open(spice.environment('netlist')).read()
+    with open(spice.environment('netlist')) as handle:
+        text = handle.read()
     drive = float(spice.environment('vref')) - float(spice.environment('vdc'))
     source = {}
 
@@ -113,6 +114,7 @@ def main():
         'noise_ff': noise_ff,
         'noise_cycle_ff': model.noise_charge / model.drive / model.cfb * readout.CFB_FF,
         'gain_db': 20 * np.log10(model.gain),
+        'leak_ppm': 1e6 * channel.leak_per_cycle(model, cx),
         'replica_offset_mv': model.replica_offset * 1e3,
         'comparator_offset_mv': model.comparator_offset * 1e3,
         'switch_charge_ff': model.switch_charge / model.drive / model.cfb * readout.CFB_FF,

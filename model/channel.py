@@ -71,6 +71,13 @@ def integrate_output(p, c_g, o_end, o_hold, q_integrate):
     return (before - q_integrate + (p.c_go + p.cf1) * p.replica_offset) / denominator
 
 
+def leak_per_cycle(p, cx):
+    """Share of O lost in one cycle with no plate moving."""
+    c_g = p.c_g + cx
+    o_hold = hold_output(p, c_g, 1e-3, 0.0)
+    return 1 - integrate_output(p, c_g, 1e-3, o_hold, 0.0) / 1e-3
+
+
 def reset_output(p):
     """O leaves the unity-gain reset where O = G, with CF1 empty."""
     return -p.replica_offset * p.gain / (1 + p.gain) if np.isfinite(p.gain) else -p.replica_offset

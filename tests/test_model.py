@@ -48,6 +48,10 @@ class LeakageTest(unittest.TestCase):
         self.assertAlmostEqual(self.run_cycles(20.0), 0.97952, places=4)
         self.assertEqual(self.run_cycles(np.inf), 1.0)
 
+    def test_leak_per_cycle(self):
+        p = ideal(cf1=PF, cf2=PF, c_g=PF, gain=10.0)
+        self.assertAlmostEqual(channel.leak_per_cycle(p, 0.0), 1 - 0.993056, places=6)
+
     def test_hold_phase_alone(self):
         p = ideal(cf1=PF, cf2=PF, c_g=PF, gain=10.0)
         self.assertAlmostEqual(channel.hold_output(p, p.c_g, 1.0, 0.0), 1.1 / 1.2)
