@@ -1,8 +1,4 @@
-"""Long records of the model, run outside CI: python3 -m model.records RECORD PARAMETERS FOLDER.
-
-PARAMETERS is the parameters.json that the model bench wrote in its run folder. Each record writes
-a PNG plot and a short reStructuredText page with its figure, pass or fail, into FOLDER.
-"""
+"""Long records of the model, too long for CI, from the parameters.json of a model bench run."""
 
 import json
 import os
