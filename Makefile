@@ -18,7 +18,7 @@ corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
 
-.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings model model_reading model_threshold
+.PHONY: all netlists rtl channel cal mc unit test clean layout extract crossings model model_parameters model_reading model_threshold
 .DELETE_ON_ERROR:
 all: netlists rtl layout
 
@@ -89,12 +89,16 @@ MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/tt/parameters.json
 
 model: netlists rtl layout
 	@rm -rf $(MODEL_RUN)
+	signoff sim signoff/hake.toml model --corner tt -j 2 --out $(MODEL_RUN)
+
+# Long records of the model, too long for CI. They take their parameters from a fresh run of the
+# model bench, so that they follow this tree, and each writes a plot and a page with its figure into
+# doc/. A missed row of the bench still leaves its parameters, and the records are written all the same.
+model_parameters: netlists rtl layout
+	@rm -rf $(MODEL_RUN)
 	signoff sim signoff/hake.toml model --corner tt -j 2 --out $(MODEL_RUN) || test -s $(MODEL_PARAMETERS)
 
-# Long records of the model, too long for CI. Each runs the model bench first, so that its
-# parameters come from this tree, and writes a plot and a page with the figure into doc/. A missed
-# row of the model bench still leaves its parameters, and the records are written all the same.
-model_reading model_threshold: model
+model_reading model_threshold: model_parameters
 	python3 -m model.records $(@:model_%=%) $(MODEL_PARAMETERS) doc
 
 unit:
