@@ -70,8 +70,8 @@ def reading(parameters, record, folder, source):
     image = 'model_reading.png'
     plot.line_plot(os.path.join(folder, image),
                    [(r_values, errors[96], 'blue', 'line'), (r_values, errors[128], 'orange', 'line')],
-                   READING_RANGE_FF, (-6, 6), 'MODEL READING ERROR: 96 (BLUE) AND 128 CYCLES',
-                   'R = CX - CB (FF)', 'ERROR (FF)',
+                   READING_RANGE_FF, (-6, 6), 'model reading error, 96 (blue) and 128 cycles (orange)',
+                   'r = CX - Cb (fF)', 'error (fF)',
                    bands=[(bound[96], 'red'), (-bound[96], 'red'), (bound[128], 'green'), (-bound[128], 'green')])
     rows = [['%d' % cycles, '%.2f' % bound[cycles],
              '%.2f (%s)' % (worst_ideal[cycles], verdict(worst_ideal[cycles], cycles)),
@@ -109,8 +109,8 @@ def threshold(parameters, record, folder, source):
     image = 'model_threshold.png'
     plot.line_plot(os.path.join(folder, image), [(r_values, codes, 'blue', 'dots')],
                    THRESHOLD_RANGE_FF, (THRESHOLD_CODE - 2, THRESHOLD_CODE + 1),
-                   'MODEL SEARCH ACROSS THE CODE %d BOUNDARY' % THRESHOLD_CODE,
-                   'R = CX - %d FF (FF)' % (THRESHOLD_CODE * 100), 'CODE')
+                   'model search across the code %d boundary' % THRESHOLD_CODE,
+                   'r = CX - %d fF (fF)' % (THRESHOLD_CODE * 100), 'code')
     found = ('between %.0f and %.0f fF, taken as %.1f fF' % (value - 0.5, value + 0.5, value)
              if value is not None else 'not found: the code does not step once across the sweep')
     text = page('threshold', 'Model search threshold', source, record, [
