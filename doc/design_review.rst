@@ -41,8 +41,13 @@ of this project. Where that bench or run does not exist yet, the table says so.
      - The decision latch is set to one during the reset (SETB), the 16 decisions after the reset
        are counted, a bit is kept on 8 or more, and BIT is read on the falling clock edge.
      - ``benches/blocks/ctrl_cosim.sp`` checks the counts of each trial against a reference at
-       one electrode; the cal rows at every corner. The sweep of r across a code boundary
-       in 1 fF steps is not built yet (listed in ``signoff/pending``).
+       one electrode; the cal rows at every corner. The ctrl bench (rows logic_bench and
+       logic_reset) runs the search at all 31 code boundaries, 1 fF either side of the
+       threshold, with 0 and +/-23 mV of comparator offset, and sweeps r across the boundaries of
+       codes 16 and 15 in 1 fF steps: the code flips between r = 0 and +1 fF. The planted fault
+       ctrl_keep_strict moves the threshold to about +31 fF and logic_bench catches it. The
+       model's record across the code 15 boundary (``make model_threshold``, doc/model_threshold.rst)
+       runs the same sweep through the model.
    * - R4
      - Electrode charge through 2 kOhm into 1.65 pF plus 10 pF settles too slowly at ss_cold; the
        unsettled charge is lost to CF2 and does not cancel in the ratio (4 to 8 fF).
@@ -60,7 +65,8 @@ of this project. Where that bench or run does not exist yet, the table says so.
      - high
      - Centred readout Cb + CFB (2 ones - N + 1) / N, error within CFB/N.
      - ``tests/test_measure.py`` (``test_reading_is_centred``); conversion row. The model's sweep
-       of r from -125 to 225 fF waits for the model.
+       of r from -125 to 225 fF in 1 fF steps at 96 and 128 cycles (``make model_reading``,
+       doc/model_reading.rst).
    * - R6
      - A replica at the input device's current density adds 50 uA; the VOCM divider was not in
        the budget; the gain was planned at exactly 60 dB.

@@ -6,17 +6,17 @@ The start-up search keeps a bit when 8 or more of its 16 decisions are ones, so 
 ======  ====
 r (fF)  code
 ======  ====
--10     14
--9      14
--8      14
--7      14
--6      14
--5      14
--4      14
--3      14
--2      14
--1      14
-0       14
+-10     15
+-9      15
+-8      15
+-7      15
+-6      15
+-5      15
+-4      15
+-3      15
+-2      15
+-1      15
+0       15
 1       15
 2       15
 3       15
@@ -29,8 +29,8 @@ r (fF)  code
 10      15
 ======  ====
 
-The threshold is between 0 and 1 fF, taken as 0.5 fF, which meets the limit.
+The threshold is not found: the code does not step once across the sweep, which misses the limit.
 
 .. image:: model_threshold.png
 
-Written by make model_threshold (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit 720e00f): amplifier gain 67.1 dB, comparator offset -0.098 mV, switch charge -0.390 fF a cycle. Every figure here is the model's.
+Written by make model_threshold (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit e1eca92): amplifier gain 67.1 dB, comparator offset 0.004 mV, switch charge 23.025 fF a cycle. Every figure here is the model's.
