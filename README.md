@@ -84,7 +84,9 @@ Two commands cover normal use, the first at the typical corner and the second fo
 
 `make test` runs the short known-answer tests of the project's own measurement code and then `signoff run` on each configuration in signoff/. The `signoff` tool is required: it is the project's sign-off, it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
-The tools are those of the machine image: ngspice 45 with its d_cosim libraries for Icarus Verilog, Icarus Verilog 13, xschem with the sky130A kit under PDK_ROOT, Python 3 with NumPy, and signoff. `bash .ci/run` installs what is missing and runs the whole check from a clean build.
+`make logic` runs the controller's testbench and reset test in Icarus (logs in build/logic), and `make flow` takes the controller through the OpenROAD flow and times it. `make model` runs the error and noise model's bench at typical into build/model: its block simulations, the model and the transistors' five-point charge step, and prints the agreement and the noise of a 256-cycle conversion. `make model_reading` and `make model_threshold` run the model's long records (the reading over the residual, the search threshold across a code boundary) and write their plots and figures into doc/. `make datasheet` writes doc/datasheet.md and its plots from the runs that the last `make test` left in build/signoff, and stops if they are missing.
+
+The tools are those of the machine image: ngspice 45 with its d_cosim libraries for Icarus Verilog, Icarus Verilog 13, xschem with the sky130A kit under PDK_ROOT, Magic, Netgen, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Python 3 with NumPy, and signoff. The plots of `make datasheet` and of the model's records need matplotlib (`python3 -m pip install matplotlib`); CI does not draw them. `bash .ci/run` installs what is missing and runs the whole check from a clean build.
 
 ## Documents
 
