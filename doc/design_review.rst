@@ -430,6 +430,19 @@ Parasitic shift grows at a slower clock
    length of a phase, such as leakage on a held node, would fit, but it has not been traced. Both
    figures are inside the 8 fF limit.
 
+Spurious integrator reset in a model run
+   In one fixed-code run of the model's channel deck with the trapezoidal rule and 10 ns / 50 ns
+   steps, the single time step that spanned the rise of phase 1 left the INTRST resampler's slave
+   latch and the set latch near their switching points, and R then stayed high through one phase 1
+   with INTRST low. Nothing in the circuit drives them there: flipping R takes about 300 uA
+   against the inverter that holds it (8.6 fF at tt), while the coupling from O, G and I1 gives
+   under 1 uA. The same run with gear, with a 20 ns step limit or with trtol=1 had no extra reset,
+   and about 50 trapezoidal channel runs of the present circuit (codes, cp and clock offsets at tt,
+   and one each at ss_cold and ff_hot) showed none. The model's decks integrate with gear. The
+   channel benches still use the trapezoidal rule, and none of their runs has shown it. The
+   resampler's master node has no defined level before the first phase 1, so R is high through
+   the first phase 1 after power-up, before any reset is asked for.
+
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
    same name after each transient, and the offset bisection read nonsense. Control vectors must
