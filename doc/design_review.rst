@@ -414,8 +414,9 @@ Comparator slower than the gap at two crossings
    The phase generator's non-overlap gap follows the resistors and capacitors, and the
    StrongARM's decision time at VTRIP's common mode follows the transistors. At ss, -40 C with the
    passives low, and at ff, 1.98 V, -40 C, a 0.16 mV decision (16 to 21 ns and 13 to 16 ns over
-   mismatch) outlasts the 15.2 ns and 12.3 ns left in the gap after the strobe (doc/crossings.rst).
-   Every decision in those runs was right. It is open, with the comparator's speed.
+   mismatch) outlasted the 15.2 ns and 12.3 ns left in the gap after the strobe. Every decision in
+   those runs was right. The resized comparator (above) decides there in 5.58 and 3.00 ns, and in
+   6.18 and 3.33 ns over 20 mismatch samples (doc/crossings.rst, commit adfbcb3).
 
 Reset level read half a cycle early
    The cal bench read O 5 ns before INTRST fell and found it 0.14 to 0.17 V above the trip point
