@@ -8,8 +8,8 @@ import tomllib
 import numpy as np
 
 from measure import post, readout
-from measure.cycles import Cycles
-from measure.waves import WaveError, load, need, sample
+from measure.cycles import O_LEAD, Cycles
+from measure.waves import WaveError, crossings, load, need, sample
 
 from . import netlist, spice
 from .spice import SpiceError, ROOT
@@ -24,7 +24,7 @@ PHASE_END_LEAD = 1.5e-9
 INTEGRATOR_DECK = 'benches/model/integrator.sp'
 PLAIN = ('gear', '10n', '50n')
 FINE = ('gear', '5n', '20n')
-RECORD_VECTORS = ['v(clk)', 'v(xdut.o)', 'v(xdut.vtrip)', 'v(bit)', 'v(intrst)']
+RECORD_VECTORS = ['v(clk)', 'v(xdut.o)', 'v(xdut.vtrip)', 'v(bit)', 'v(intrst)', 'v(xdut.q)', 'v(xdut.dp1)']
 FLIGHT_VECTORS = ['v(ke)', 'v(re)', 'v(rx)', 'v(vref)', 'v(vdc)', 'v(xdut.vrefa)', 'v(xdut.vdca)']
 # levels of the charge bench's four selection lines: through the search, then at each of its five
 # settings (0, 1, 3, 7 and 15 of the switched cells on)
@@ -171,7 +171,33 @@ def integrator_run(folder, name, electrode, cp, code, cycles, period, vectors=()
     resets = np.nonzero(cycles_seen.reset)[0]
     if resets.size != 1:
         raise SpiceError('%s: %d reset cycles in the record, expected one' % (name, resets.size))
-    return waves, cycles_seen, int(resets[0])
+    reset = int(resets[0])
+    try:
+        moved = unsteady_decisions(waves, cycles_seen, reset + 2, float(spice.environment('vdd')))
+    except WaveError as error:
+        raise SpiceError('%s: %s' % (name, error))
+    if moved:
+        raise SpiceError('%s: the decision was not held from DP1 rising to the end of phase 2, or BIT '
+                         'differs from it, in cycles %s after the reset' % (name, [k - reset for k in moved]))
+    return waves, cycles_seen, reset
+
+
+def unsteady_decisions(waves, cycles, first, vdd):
+    """Cycles from first on whose Q was not at one rail from DP1 rising, when the feedback plate
+    takes it, to the end of phase 2, or whose BIT at the falling edge says otherwise. The steps
+    of such a cycle are read against the wrong feedback."""
+    time, q, dp1 = need(waves, 'time', 'v(xdut.q)', 'v(xdut.dp1)')
+    taken = crossings(time, dp1, vdd / 2, rising=True)
+    unsteady = []
+    for k in range(first, cycles.rise.size - 1):
+        during = taken[(taken > cycles.rise[k]) & (taken < cycles.fall[k])]
+        if during.size == 0:
+            unsteady.append(k)
+            continue
+        levels = sample(time, q, [during[0], cycles.fall[k], cycles.rise[k + 1] - O_LEAD]) / vdd
+        if not (np.all(levels > 0.9) or np.all(levels < 0.1)) or int(levels[0] > 0.5) != cycles.decision[k]:
+            unsteady.append(k)
+    return unsteady
 
 
 def fixed_electrode(cells):

@@ -8,6 +8,7 @@ import unittest
 
 import numpy as np
 
+from measure.cycles import Cycles
 from model import bench, blocks, channel, netlist, spice
 
 PF = 1e-12
@@ -179,6 +180,45 @@ class NetlistTest(unittest.TestCase):
         self.assertAlmostEqual(netlist.number('10meg'), 1e7)
         with self.assertRaises(spice.SpiceError):
             netlist.number('ten')
+
+
+class DecisionRecordTest(unittest.TestCase):
+    PERIOD = 1e-6
+    START = 0.1e-6
+
+    def record(self, decisions, late=(), wrong_bit=()):
+        """A channel record with a reset in cycle 1: Q settles 4 ns after each rising clock edge and
+        DP1 rises 18 ns after it. Q moves again as phase 2 starts in the late cycles, and BIT
+        disagrees with Q in the wrong_bit ones."""
+        time = np.arange(0, self.START + (len(decisions) + 1) * self.PERIOD, 1e-9)
+        clk, dp1, q, bit, intrst = (np.zeros_like(time) for _ in range(5))
+        for k, decision in enumerate(decisions):
+            rise = self.START + k * self.PERIOD
+            phase1 = (time >= rise) & (time < rise + self.PERIOD / 2)
+            cycle = (time >= rise + 4e-9) & (time < rise + self.PERIOD + 4e-9)
+            clk[phase1] = 1.8
+            dp1[phase1 & (time >= rise + 18e-9)] = 1.8
+            q[cycle] = 1.8 * decision
+            if k in late:
+                q[cycle & (time >= rise + self.PERIOD / 2 + 2e-9)] = 1.8 * (1 - decision)
+            bit[cycle] = q[cycle] if k not in wrong_bit else 1.8 * (1 - decision)
+            if k == 1:
+                intrst[cycle] = 1.8
+        waves = {'time': time, 'v(clk)': clk, 'v(xdut.o)': np.zeros_like(time), 'v(bit)': bit,
+                 'v(intrst)': intrst, 'v(xdut.q)': q, 'v(xdut.dp1)': dp1}
+        return waves, Cycles(waves, 1.8)
+
+    def test_held_decisions_pass(self):
+        waves, cycles = self.record([1, 1, 0, 1, 0, 0, 1, 0])
+        self.assertEqual(blocks.unsteady_decisions(waves, cycles, 3, 1.8), [])
+
+    def test_decision_moved_in_phase_2(self):
+        waves, cycles = self.record([1, 1, 0, 1, 0, 0, 1, 0], late=[4])
+        self.assertEqual(blocks.unsteady_decisions(waves, cycles, 3, 1.8), [4])
+
+    def test_bit_against_the_plate(self):
+        waves, cycles = self.record([1, 1, 0, 1, 0, 0, 1, 0], wrong_bit=[5])
+        self.assertEqual(blocks.unsteady_decisions(waves, cycles, 3, 1.8), [5])
 
 
 class SimulationOutputTest(unittest.TestCase):

@@ -5,7 +5,10 @@
 * rule the drive plate and the array rails ring by 0.3 mV from point to point, and under signoff's
 * ngspice settings a 10 ns / 50 ns run at tt had hake_phases hold R high through one phase 1 with
 * INTRST low, which the same run with gear did not.
-.options klu method=@METHOD@
+* reltol is 1e-4 because at the default 1e-3 the comparator's latch stayed on its balance point through
+* a whole phase 1 whenever O ended phase 2 within about 1 mV of VTRIP (the transistors decide that
+* in 4 ns), so the feedback plate and BIT took different decisions.
+.options klu method=@METHOD@ reltol=1e-4
 .include spice/hake_channel.spice
 
 * supply ramp as in the channel benches
