@@ -6,7 +6,7 @@ A conversion from a reset reads Cb + CFB (2 ones - N + 1) / N (hake-sense design
 ======  ==========  ==================  ================
 cycles  CFB/N (fF)  readout alone (fF)  whole model (fF)
 ======  ==========  ==================  ================
-96      2.60        2.60 (met)          6.06 (missed)
+96      2.60        2.60 (met)          5.85 (missed)
 128     1.95        1.95 (met)          5.20 (missed)
 ======  ==========  ==================  ================
 
@@ -14,4 +14,4 @@ With every term on, a straight line through the 128-cycle errors falls 1.38 fF p
 
 .. image:: model_reading.png
 
-Written by make model_reading (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit 720e00f): amplifier gain 67.1 dB, comparator offset -0.098 mV, switch charge -0.390 fF a cycle. Every figure here is the model's.
+Written by make model_reading (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit be4086d): amplifier gain 67.1 dB, comparator offset 0.004 mV, switch charge -0.189 fF a cycle. Every figure here is the model's.

@@ -33,4 +33,4 @@ The threshold is between 0 and 1 fF, taken as 0.5 fF, which meets the limit.
 
 .. image:: model_threshold.png
 
-Written by make model_threshold (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit 720e00f): amplifier gain 67.1 dB, comparator offset -0.098 mV, switch charge -0.390 fF a cycle. Every figure here is the model's.
+Written by make model_threshold (model/records.py) with the parameters that the model bench found at tt in the same make run (run folder build/model/spec/model/tt, commit be4086d): amplifier gain 67.1 dB, comparator offset 0.004 mV, switch charge -0.189 fF a cycle. Every figure here is the model's.
