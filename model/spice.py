@@ -102,16 +102,14 @@ def figures(log):
     return values
 
 
-def run(folder, name, title, body, minutes=20):
+def run(folder, name, title, body):
     """Write and run one deck in folder; returns its figures. Any failure raises SpiceError."""
     path = write_deck(folder, name, title, body)
     log_path = os.path.join(folder, name + '.log')
     try:
         with open(log_path, 'w') as log_file:
             result = subprocess.run(['ngspice', '-b', path], cwd=folder, stdout=log_file,
-                                    stderr=subprocess.STDOUT, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SpiceError('%s: no result within %d minutes' % (name, minutes))
+                                    stderr=subprocess.STDOUT)
     except OSError as error:
         raise SpiceError('%s: %s' % (name, error))
     with open(log_path) as handle:

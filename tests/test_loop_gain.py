@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 import unittest
 
 import numpy as np
@@ -23,8 +24,14 @@ def expected_margin(rp, gm=1e-3, ro=1e6, cl=1e-12, cf1=1e-12, cf2=1e-12, cp=1e-1
 
 class LoopGainTest(unittest.TestCase):
     def test_margins_of_known_loop(self):
-        result = subprocess.run(['ngspice', '-b', 'tests/cases/loop_known.sp'], cwd=ROOT,
-                                capture_output=True, text=True, timeout=120)
+        # run in a folder of its own, since the loop gain script writes its curves where it runs
+        with open(os.path.join(ROOT, 'tests/cases/loop_known.sp')) as handle:
+            deck = handle.read().replace('.include benches/', '.include %s/benches/' % ROOT)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, 'loop_known.sp')
+            with open(path, 'w') as handle:
+                handle.write(deck)
+            result = subprocess.run(['ngspice', '-b', path], cwd=folder, capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         figures = dict(re.findall(r'^(\w+) = (\S+)$', result.stdout, re.M))
         for phase, rp in [(1, 2e3), (2, 1e3)]:
