@@ -444,6 +444,30 @@ Spurious integrator reset in a model run
    resampler's master node has no defined level before the first phase 1, so R is high through
    the first phase 1 after power-up, before any reset is asked for.
 
+Model bench after the comparator resize
+   The model's fixed-code channel decks integrated with gear at the default reltol of 1e-3. With
+   the wider comparator pair, whenever O ended phase 2 within about 1 mV of VTRIP (every few cycles
+   at the bench's inputs, which are whole 50 fF cells), the long steps held the latch on its
+   balance point through phase 1, and Q moved only when STROBE fell, after the feedback plate had
+   taken it and before BIT was read. The zero-input run then read 23 fF of switch charge, the first
+   step segment read 25 fF low, and model_agreement read 48.5 fF. At reltol 1e-4 (and 1e-5, with
+   gear or the trapezoidal rule) the same inputs are decided in about 4 ns, and DP1 rises at 18.3
+   ns. The model's decks now run at reltol 1e-4, and each run is refused when Q moves between DP1
+   and the end of phase 2 or BIT disagrees with it. The charge bench, checked the same way, has no
+   moved decision in the cycles that it reads.
+
+Model reading short by CFB's wiring
+   The model takes CFB from the extracted netlist: five cells and 3.5 fF of wiring to G make
+   253.5 fF, so a residual read in units of 250 fF comes out 1.39 % low. Over r from -125 to
+   225 fF this gives up to 5.85 fF of error at 96 cycles, beyond the 2.6 fF of quantization
+   (doc/model_reading.rst). The conversion rows, at 10 fF, are met. It is listed as open.
+
+Noise above its estimate
+   The plan estimated about 0.6 fF rms of noise a cycle. The model's .noise runs give 1.57 fF at
+   tt, led by the amplifier's NMOS cascode, its input device and its PMOS source (flicker noise
+   reaching 1 MHz), then the 2 kOhm sense line and the bias mirror. After 256 cycles it is
+   0.095 fF, against the 1 fF of the stretch row.
+
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
    same name after each transient, and the offset bisection read nonsense. Control vectors must
