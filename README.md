@@ -65,6 +65,10 @@ The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that 
 
 signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold). Run on its own for commit 60d3062 (the CI run above stopped after signoff/hake.toml) it ends in SIGNOFF PASS, with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
 
+## Model
+
+model/ is the channel's error and noise model in Python. It steps the modulator cycle by cycle, writing the charge balance at G for each phase with finite amplifier gain (leakage and the parasitic gain error of the capacitance at G), the wiring between G and O, the replica's and the comparator's offsets, the switches' charge, the share of the electrode's and the array's charge still in flight at each phase end, and a seeded noise charge sized from .noise. Every parameter comes from block simulations made in the same call at the same corner: the MIM cells, the amplifier bench, the comparator bench, a .noise run in each phase, and fixed-code runs of the whole channel for the charge in flight and the switches' charge. The model bench then reads the five-point charge step from the model and from the transistors (the charge bench's circuit at the model's code) and prints their worst difference (model_agreement) and the noise of a 256-cycle conversion (noise_256). ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. The long records run on the model alone: the reading over the residual at 96 and 128 cycles (doc/model_reading.rst) and the search threshold across a code boundary (doc/model_threshold.rst).
+
 ## Controller
 
 hake_ctrl is checked in two ways besides the channel benches, which run it in ngspice through d_cosim. The ctrl bench (`make logic`, benches/logic) compiles it with Icarus against a behavioural channel that keeps the transistor channel's timing: the strobe on the rising clock edge, BIT 20 ns later, INTRST resampled on the falling edge and the first decision after a reset forced to one. The testbench works out its own expected search and counts and checks the search at 1 fF either side of all 31 code boundaries with 0 and +/-23 mV of comparator offset, a sweep of r across the boundaries of codes 16 and 15 in 1 fF steps (the code must flip within 2 fF of r = 0), conversions of 96, 128 and 256 cycles, a start during a conversion, and a reset in every state. The reset test starts from unknown inputs and asserts rst_n again in every state, and counts every output that is not 0 or 1 afterwards. A signoff sim of the bench at commit af36523 gave 1761 checks with no failure and no unknown output.
