@@ -375,10 +375,10 @@ foreach y [list $y_tap_n2p $y_tap_n2 $y_tap_n1n2 $y_tap_n1top] {
 }
 
 # switches at the summing node
-# Each switch is a row of single minimum fingers. Drains and sources drop on m2
-# to their wires below the row: G on the input row's gate track, the others on
-# short m3 bars. Gates are joined by an m1 bar above the row and leave upward,
-# so the clock lines never run beside G.
+# Each switch is a row of single fingers, all minimum but the reset switch's.
+# Drains and sources drop on m2 to their wires below the row: G on the input
+# row's gate track, the others on short m3 bars. Gates are joined by an m1 bar
+# above the row and leave upward, so the clock lines never run beside G.
 
 set y_bar_vtrip [expr {$y_n1 + 4.3}]
 set y_bar_plate [expr {$y_n1 + 5.2}]
@@ -396,10 +396,10 @@ set y_caps [expr {$y_n1 + 11.1}]
 set switch_lift(nfet) 0.155
 set switch_lift(pfet) 0.18
 
-proc switch_group {x count drain source} {
+proc switch_group {x count drain source {width 0.42}} {
     global y_switch switch_pitch y_bar_vtrip y_bar_plate track_y switch_lift
     set xs {}
-    set cell [device nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
+    set cell [device nfet_01v8 w $width l 0.15 nf 1 m 1 guard 0 topc 1 botc 0]
     for {set i 0} {$i < $count} {incr i} {
         set xc [expr {$x + $i * $switch_pitch}]
         place $cell $xc [expr {$y_switch + $switch_lift(nfet)}]
@@ -426,24 +426,25 @@ proc switch_group {x count drain source} {
     return $xs
 }
 
-proc switch_gate {xs} {
+proc switch_gate {xs {width 0.42}} {
     global y_switch
     set x1 [expr {[lindex $xs 0] - 0.3}]
     set x2 [expr {[lindex $xs end] + 0.3}]
-    return [gate_bar nfet 0.42 $x1 $x2 $y_switch 1]
+    return [gate_bar nfet $width $x1 $x2 $y_switch 1]
 }
 
-# clock riser from a gate bar to its m4 line
+# clock riser from a gate bar to its m4 line, which may lie below the bar
 proc clock_riser {x y_bar y_line} {
     via1 $x $y_bar
     via2 $x $y_bar
-    vwire m3 $x [expr {$y_bar - 0.2}] [expr {$y_line + 0.2}]
+    vwire m3 $x [expr {min($y_bar, $y_line) - 0.2}] [expr {max($y_bar, $y_line) + 0.2}]
     via3 $x $y_line
 }
 
 set x_switch -57.0
+set w_reset 1.26
 set lg [switch_group $x_switch 12 L G]
-set rst [switch_group [expr {[lindex $lg end] + 2.4}] 8 O G]
+set rst [switch_group [expr {[lindex $lg end] + 2.4}] 8 O G $w_reset]
 set f2g [switch_group [expr {[lindex $rst end] + 2.4}] 12 F2 G]
 set f2t [switch_group [expr {[lindex $f2g end] + 2.4}] 4 F2 VTRIP]
 
@@ -458,15 +459,17 @@ bar_under $f2t $y_bar_vtrip
 
 # switch gates and clock lines to the left edge
 set y_gate_lg [switch_gate $lg]
-set y_gate_rst [switch_gate $rst]
+set y_gate_rst [switch_gate $rst $w_reset]
 set y_gate_f2g [switch_gate $f2g]
 set y_gate_f2t [switch_gate $f2t]
 set x_riser_lg [expr {[lindex $lg 0] - 0.3}]
 set x_riser_rst [expr {[lindex $rst 0] - 0.3}]
 set x_riser_f2g [expr {[lindex $f2g 0] - 0.3}]
 set x_riser_f2t [expr {[lindex $f2t end] + 0.3}]
-via1 $x_riser_rst $y_gate_rst
-via23 $x_riser_rst $y_gate_rst
+# The wide reset fingers put their gate bar above the R line, so this riser runs
+# down and the I1 and V2 lines keep their places. R now crosses the top of the
+# fingers' contact columns, which adds 0.07 fF from R to G.
+clock_riser $x_riser_rst $y_gate_rst $y_clock_r
 hwire m4 $y_clock_r [expr {$left + 0.5}] $x_riser_rst
 clock_riser $x_riser_f2g $y_gate_f2g $y_clock_i1
 hwire m4 $y_clock_i1 [expr {$left + 0.5}] $x_riser_f2g

@@ -26,8 +26,10 @@ xs_f2g F2 I1 G VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.121
 xs_f2t F2 V2 VTRIP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 m=4
 
 * unity-gain reset: with L on G as well, CF1 is emptied and O leaves reset at the trip point
-* 8 minimum devices pull O from a rail to the trip point within a quarter cycle at ss, -40 C
-xs_rst O R G VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 m=8
+* With its source on G the switch has only 0.98 V of gate drive at ss, 1.62 V, -40 C, and sits near
+* threshold, where a minimum finger passes 2 uA. A finger of 1.26 um passes 20 uA, so 8 of them
+* empty CF1 from a rail in about 0.3 us of R's 1 us, with mismatch
+xs_rst O R G VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.23 nrs=0.23 m=8
 
 * CFB: five 50 fF cells, one instance each so that each draws its own mismatch
 xcfb1 G FBP sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
