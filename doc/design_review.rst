@@ -176,6 +176,63 @@ These findings and their fixes follow the same form.
        phase_tx_dead on the phases bench.
      - ``signoff run signoff/hake.toml`` prints each of them.
 
+Third round: the changed circuit
+--------------------------------
+
+The TX drive block, the array's rail resistors, the INTRST resampling, the drawn core and the
+resized comparator were reviewed once more against the specification, the plan and the circuit
+as built. The cases were worked by hand and two of them confirmed with single ``signoff sim``
+runs of the cal bench at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The reset switch from O to G (8 minimum NMOS) has its source on G, so at ss_cold it has
+       0.98 V of gate drive and works near threshold, 2.1 uA a finger. After a search trial that
+       rails O high, CF1 holds about 5.2 pC, and in mismatch sample 1 it still held 0.40 V when R
+       fell. At 2.35 pF the next trial, 50 fF below its threshold, then kept its bit and the search
+       ended at code 24 with a residual of -50 fF.
+     - high
+     - Reset switch of 8 fingers of 1.26 um (about 20 uA each at that corner), drawn in the core.
+       CF1 empties within 0.3 us of R's 1 us in every sample tried. Widening the L to G switch
+       instead changed nothing.
+     - the project's own rows cal_residual_overload (2.35 pF, every corner) and
+       cal_residual_overload_mismatch (2.35 pF, 4 samples at ss_cold); the cal bench prints
+       ``o_reset_offset_mv``, O against VTRIP 5 ns before R falls.
+   * - R19
+     - Every cal electrode (0.35, 1.55 and 2.85 pF) sits halfway between two codes, so a keep
+       threshold anywhere from -50 to +50 fF gives the same code and a 50 fF residual. In R18's
+       case at 1.55 pF two samples misread a trial by three ones and the rows still read 50 fF.
+     - medium
+     - A cal electrode at 2.35 pF, where a trial lands 50 fF from its threshold right after a
+       saturated trial. The trial counts are printed (``ones_trial1`` to ``ones_trial5``) but not
+       checked against the counts that each trial's residual predicts.
+     - cal_residual_overload and cal_residual_overload_mismatch; the check of the trial counts is
+       listed in ``signoff/pending``.
+   * - R20
+     - The 9 fF of search threshold that offsets may take is given whole to the comparator
+       (comparator_offset, 23 mV), while the amplifier's offset against its VTRIP replica moves the
+       same threshold by the same 0.39 fF per mV. At ss_cold that offset runs from -7.6 to +11.9 mV;
+       with the comparator's worst of 11.3 mV the two worsts add to 9.1 fF.
+     - low
+     - None yet. The residual band keeps 25 fF beyond its nominal (0, 100] fF.
+     - listed in ``signoff/pending``.
+
+Found sound in this round: the TX plate ends every phase within 0.09 mV at every tested point; the
+TX PMOS's drain junction never forward-biases; DP2 cannot glitch, since R moves only at the falling
+clock edge; the array's rails settle in 34 ns at ss_cold against about 470 ns of phase, with no DC
+path through their resistors; O's phase-start excursion is 0.26 V against 0.62 V of room at
+ss_cold; the comparator decides in 2.8 to 5.7 ns against 13.8 ns from the strobe to DP1 at
+ff_hot, and its kick on O moves no integrator charge because O, L and F2 are isolated in the gap;
+the metal3 shields all reach VSS.
+
 Design failures met on the way
 ------------------------------
 
@@ -197,8 +254,9 @@ Output-side feedback switch dead at ss, 1.62 V, -40 C
 Summing-node switches too weak at the cold slow corner
    Even at G an NMOS has only about 0.2 V of overdrive at ss, 1.62 V, -40 C. With minimum
    switches the unity-gain reset left O at 1.2 V after a search step had railed it, and the
-   plate of CF1 trailed G by 8 mV through phase 2. The switches in the feedback paths are now 8 to
-   12 minimum devices wide; O now leaves every reset within 1 mV of the trip point at that corner.
+   plate of CF1 trailed G by 8 mV through phase 2. The switches in the feedback paths were made 8
+   to 12 minimum devices wide, and O then left every nominal reset within 1 mV of the trip point
+   at that corner. That was not enough over mismatch (R18 and the note on the reset switch below).
 
 Array plates short at ss, 1.62 V, -40 C
    To slow the array's edges toward the drive line's, every bit was given one switch pair. The
@@ -467,6 +525,21 @@ Noise above its estimate
    tt, led by the amplifier's NMOS cascode, its input device and its PMOS source (flicker noise
    reaching 1 MHz), then the 2 kOhm sense line and the bias mirror. After 256 cycles it is
    0.095 fF, against the 1 fF of the stretch row.
+
+Reset switch starved at the cold slow corner in mismatch
+   With its source on G, a minimum finger of the reset switch passes about 2.1 uA with 0.9 V
+   across it at ss, 1.62 V, -40 C, and the kit's model gives a 0.42 um device about four times the
+   threshold spread of a 1.26 um one. The whole of CF1's charge flows round the loop through it
+   and the L to G switch, while G stays within 13 mV of VTRIP and the L to G switch drops under
+   50 mV, so the reset switch alone sets the time. After a trial that railed O, mismatch sample 1
+   held 0.40 V on CF1 when R fell, and the search at 2.35 pF ended one code high (-50 fF); three
+   times the L to G switch changed nothing. The reset switch is now 8 fingers of 1.26 um, and CF1
+   empties within 0.3 us in every sample tried (cal at ss_cold: 2.35 pF with 2 samples and 1.55
+   pF with 8, every residual 50 fF). The charge thrown onto G at reset exit rises from 1.5 to
+   4.9 fC, about 1 mV on O, and the 96-cycle conversion at tt reads the same code and count as
+   before. While the reset empties CF1 from a rail, CF2, parked on VTRIP, pulls VTRIP down to
+   0.17 to 0.25 V for about 0.3 us at ss_cold; it recovers before R falls in every run, and no row
+   checks it.
 
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the

@@ -59,7 +59,7 @@ The channel bench took 557 s of analysis at ss_cold on one thread for the circui
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` on commit 60d3062). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.57 to 0.73 fF of coupling each in the capacitance-only netlist that `make layout` writes).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` on commit 60d3062). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.63 to 0.73 fF of coupling each in the capacitance-only netlist that `make layout` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
