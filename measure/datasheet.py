@@ -7,7 +7,6 @@ receives datasheet.md and its plots. Every figure comes from that run; nothing i
 import csv
 import json
 import os
-import subprocess
 import sys
 import tomllib
 
@@ -97,17 +96,20 @@ def limit_text(row):
     unit = row.get('unit', '')
     if 'min' in row and 'max' in row:
         if row['min'] == -row['max']:
-            return 'within +/-%g %s' % (row['max'], unit)
-        return '%g to %g %s' % (row['min'], row['max'], unit)
-    if 'min' in row:
-        return 'at least %g %s' % (row['min'], unit)
-    return 'at most %g %s' % (row['max'], unit)
+            text = 'within +/-%g %s' % (row['max'], unit)
+        else:
+            text = '%g to %g %s' % (row['min'], row['max'], unit)
+    elif 'min' in row:
+        text = 'at least %g %s' % (row['min'], unit)
+    else:
+        text = 'at most %g %s' % (row['max'], unit)
+    return text.strip()
 
 
 def figure_text(value, unit):
     if value == 0 or abs(value) >= 100:
-        return '%.4g %s' % (value, unit)
-    return '%.3g %s' % (value, unit)
+        return ('%.4g %s' % (value, unit)).strip()
+    return ('%.3g %s' % (value, unit)).strip()
 
 
 def table_rows(rows, values, status, config):
@@ -118,13 +120,16 @@ def table_rows(rows, values, status, config):
         if config == 'hake_integrator':
             source = 'extracted'
         state = STATUS.get(status.get(row['name'], 'n/a'), status.get(row['name']))
-        if row.get('stretch'):
-            state += ' (stretch)'
         if row['name'] in values:
             where, value = worst(values[row['name']], row)
             figure = figure_text(value, row.get('unit', ''))
         else:
             where, figure = '', 'not measured'
+        # stretch rows gate nothing, so the report gives them no status of their own
+        if row.get('stretch'):
+            if row['name'] in values:
+                state = 'met' if margin(value, row) >= 0 else 'missed'
+            state += ' (stretch)'
         lines.append('| %s | %s | %s | %s | %s | %s | %s |' % (
             row['name'], row.get('about', ''), limit_text(row), figure, where, source, state))
     return lines
@@ -234,12 +239,16 @@ def area(report):
     return found
 
 
-def revision(root):
-    try:
-        return subprocess.run(['git', 'describe', '--always', '--dirty'], cwd=root, check=True,
-                              capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise DatasheetError('the run has no git revision to name')
+def revision(build):
+    """The revision that the last `make test` ran on, as it wrote it beside the runs."""
+    path = os.path.join(build, 'signoff', 'revision')
+    if not os.path.exists(path):
+        raise DatasheetError('%s is missing: run `make test` first' % path)
+    with open(path) as handle:
+        text = handle.read().strip()
+    if not text:
+        raise DatasheetError('%s is empty' % path)
+    return text
 
 
 def write(root, build, out):
@@ -264,7 +273,7 @@ def write(root, build, out):
     lines += table_rows(load_rows(root, 'hake_integrator'), integrator_values, integrator_status,
                         'hake_integrator')
     text = TEMPLATE.format(
-        revision=revision(root),
+        revision=revision(build),
         hake_verdict=hake_report.get('verdict'),
         integrator_verdict=integrator_report.get('verdict'),
         area=core_area,
