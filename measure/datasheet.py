@@ -189,9 +189,10 @@ def plot_conversion(values, out, plt):
     if not points:
         raise DatasheetError('no conversion values')
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, series in sorted(points.items()):
+    # readings are quantized in 5.2 fF steps, so corners often coincide: each gets its own marker
+    for (corner, series), style in zip(sorted(points.items()), ['o-', 's--', '^:', 'v-.']):
         cx = sorted(series)
-        axes.plot(cx, [series[c] for c in cx], 'o-', label=corner)
+        axes.plot(cx, [series[c] for c in cx], style, label=corner, markersize=7, fillstyle='none')
     axes.axhspan(-10, 10, color='green', alpha=0.08)
     axes.set_xlabel('electrode CX (pF)')
     axes.set_ylabel('96-cycle reading error (fF)')
@@ -366,7 +367,9 @@ The charge step at five inputs around the cal point, less its linear fit, at eac
 
 ![charge step](datasheet_charge.png)
 
-The 96-cycle reading error over the electrode range (0.35, 1.55 and 2.85 pF) at each corner:
+The 96-cycle reading error over the electrode range (0.35, 1.55 and 2.85 pF) at each corner. The
+readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so corners often give the same
+value:
 
 ![conversion error](datasheet_conversion.png)
 

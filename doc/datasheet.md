@@ -131,7 +131,9 @@ The charge step at five inputs around the cal point, less its linear fit, at eac
 
 ![charge step](datasheet_charge.png)
 
-The 96-cycle reading error over the electrode range (0.35, 1.55 and 2.85 pF) at each corner:
+The 96-cycle reading error over the electrode range (0.35, 1.55 and 2.85 pF) at each corner. The
+readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so corners often give the same
+value:
 
 ![conversion error](datasheet_conversion.png)
 
