@@ -32,48 +32,52 @@ The reading of a conversion of N cycles with code C and a count of ones is 100 f
 
 ## Results
 
-All figures below come from the `signoff run signoff/hake.toml` inside `bash .ci/run` on a clean clone of commit aa48368. The channel benches (channel, charge, convert, parasitic, cal, supply) and the stability bench simulate the drawn integrator from its extracted netlist and every other block from its schematic; signoff's table calls such a mixed run "schematic" because not every cell is drawn. The block benches simulate schematics. Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
+All figures below come from `bash .ci/run` on a clean clone of commit 63842ad (35 min 34 s on 8 cores, 28 min of it in the spec check of signoff/hake.toml), and doc/datasheet.md gives every row of that run with its corner and source. The channel benches (channel, charge, convert, parasitic, cal, supply) and the stability bench simulate the drawn integrator from its extracted netlist and every other block from its schematic; signoff's table calls such a mixed run "schematic" because not every cell is drawn. The block benches simulate schematics, the model bench runs the Python model beside the transistors, and the logic rows come from Icarus and the routed controller. Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt: 128-cycle code after the search, 1.55 pF | within +/-10 fF | -1.17 fF | tt | met (drawn integrator) |
 | function: the same at every corner | within +/-10 fF | -1.17 fF | every corner | met (drawn integrator) |
-| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.120 fF | ff_hot | met (drawn integrator) |
-| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -6.77 fF | tt | met (drawn integrator) |
-| conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | -6.77 fF | tt and ff_hot, 2.85 pF | met (drawn integrator) |
-| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.09 fF | ff_hot | met (drawn integrator) |
+| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.113 fF | ff_hot | met (drawn integrator) |
+| conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -1.56 fF | every corner | met (drawn integrator) |
+| conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | +3.65 fF | ss_cold, 2.85 pF | met (drawn integrator) |
+| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.05 fF | ff_hot | met (drawn integrator) |
 | cal_time and cal_residual at 1.55 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | every corner | met (drawn integrator) |
 | cal_time_ends and cal_residual_ends at 0.35 and 2.85 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | tt | met (drawn integrator) |
-| cal_residual_mismatch (own row): 8 mismatch samples | -25 to 125 fF | 50 fF in every sample | tt | met (drawn integrator) |
+| cal_residual_mismatch (own row): 8 mismatch samples at 1.55 pF | -25 to 125 fF | 50 fF in every sample | tt | met (drawn integrator) |
+| cal_residual_overload (own rows): 2.35 pF, and 4 mismatch samples at ss_cold | -25 to 125 fF | 50 fF in every run | every corner | met (drawn integrator) |
 | amp_gain_lv, 40 samples at -40 and 85 C | at least 60 dB | 66.6 dB | ss_cold, 85 C | met (schematic) |
 | amp_swing_lv, 40 samples at -40 and 85 C | at least 0.5 V | 0.563 V | ss_cold, 85 C | met (schematic) |
-| pm_phase1, hold phase | at least 55 deg | 91.9 deg | ss_cold | met (drawn integrator) |
+| pm_phase1, hold phase | at least 55 deg | 92.0 deg | ss_cold | met (drawn integrator) |
 | pm_phase2, integrate phase | at least 55 deg | 101.6 deg | ss_cold | met (drawn integrator) |
 | supply_current at 1 MHz | at most 100 uA | 83.3 uA | tt | met (drawn integrator) |
-| parasitic_30p (stretch) | within +/-8 fF | -44.2 fF | tt | missed, gates nothing |
-| model_agreement, noise_256 (stretch), logic and flow rows | | not measured | | open: not built |
+| model_agreement: five-point step, model against transistors | at most 4 fF | 0.939 fF | tt | met (model) |
+| noise_256 (stretch): 256-cycle conversion, estimated from .noise | at most 1 fF | 0.096 fF | tt | met (model) |
+| logic_bench and logic_reset | 0 failures; 0 unknown outputs | 0; 0 | Icarus | met (RTL) |
+| flow_setup, flow_hold, flow_violations | slack at least 0 ns; no violation | 2.709 ns; 0.251 ns; 0 | slow and fast views | met (routed) |
+| parasitic_30p (stretch) | within +/-8 fF | -53.1 fF | tt | missed, gates nothing |
 
-The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), and at 1.55 pF and tt the analog error lies close to a step: an earlier run of the same circuit on this machine read -1.56 fF there, one step higher. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.8 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (5.9 mV worst against 23 mV), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), and the controller's co-simulation. In that run signoff/hake.toml ended in SIGNOFF FAIL on the fault below, which is now listed; its spec rows that fail are exactly those of parts not built yet. Of the two planted circuit faults, the VBNC diode left at minimum width is caught by amp_swing_lv. The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches now take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration. The whole CI run took 48 min 42 s on 8 cores with two other simulations running beside it, and the spec check alone 45 min.
+The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so most corners give the same value; an earlier run of this design read one step lower at tt and 1.55 pF. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.7 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (9.57 mV worst against 23 mV) and its decision time (5.75 ns at ss_cold, 6.34 ns worst over 20 samples there, against 6.9 ns), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), the controller's co-simulation, and the routed controller's KLayout DRC and electrical checks. signoff/hake.toml ends in SIGNOFF OPEN: its 49 rows pass, and three of its four planted faults are caught (the VBNC diode at minimum width by amp_swing_lv, the array's bit 1 copied from bit 0 by model_agreement, the controller's keep test written as more than 8 by logic_bench). The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration, which ends in SIGNOFF PASS.
 
-The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, far over the 4 minutes set for any bench at one corner and listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
+The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, over the 4 minutes set for any bench at one corner, and is listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
 
 ## Layout
 
-The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of `signoff run signoff/hake_integrator.toml` on commit 60d3062). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.63 to 0.73 fF of coupling each in the capacitance-only netlist that `make layout` writes).
+The integrator core is drawn by layout/hake_integrator.tcl, a Magic script that places the kit's device cells and draws the wiring by hand. `make layout` draws it and runs Magic's DRC, KLayout's DRC deck on one thread, netgen LVS against the schematic and a capacitance-only extraction, all into build/layout. The extraction uses a copy of the kit's Magic technology file in which the MIM's plane lies between metal3 and metal4, because the kit's file does not let the top plate shield metal4 from metal3 and counts the metal4 inside every MIM as wiring (4 to 7 % more on CF1, CF2 and CFB), and it joins the fingers of each device into one instance with m. The core measures 124.0 x 100.55 um (12,468 um2, the area figure of signoff/hake_integrator.toml in the CI run of 63842ad). In every amplifier row the replica sits in the middle, and in the input row it is split in two among sixteen units of the input device, with a dummy at each end. The five CFB cells stand in a row with a dummy cell at each end, in alternating orientation, so that bottom-plate stubs face each other on shared plates and top plates face each other across a gap with no metal3 in it. That keeps the wiring between G and FBP to 3.5 fF (1.4 % of CFB), which matters because every reading is in units of CFB. The switches sit directly above the input row's G track and their gates leave upward on metal4, so only spacing separates G from the clock lines (0.63 to 0.73 fF of coupling each in the capacitance-only netlist that `make layout` writes).
 
 ![integrator core](doc/integrator_layout.png)
 
-signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (91.9 deg worst, at ss_cold). Run on its own for commit 60d3062 (the CI run above stopped after signoff/hake.toml) it ends in SIGNOFF PASS, with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
+signoff/hake_integrator.toml signs off the drawn core alone: DRC, LVS, the extracted netlist and the hold-phase phase margin on it (92.0 deg worst, at ss_cold). In the CI run of 63842ad it ends in SIGNOFF PASS, with two planted faults caught by LVS (the replica's drains on the main cascode node, and the amplifier's current source at twice its multiplier in the schematic). signoff/hake.toml lists the same extracted netlist, so every channel bench simulates the drawn core.
 
 ## Model
 
-model/ is the channel's error and noise model in Python. It steps the modulator cycle by cycle, writing the charge balance at G for each phase with finite amplifier gain (leakage and the parasitic gain error of the capacitance at G), the wiring between G and O, the replica's and the comparator's offsets, the switches' charge, the share of the electrode's and the array's charge still in flight at each phase end, and a seeded noise charge sized from .noise. Every parameter comes from block simulations made in the same call at the same corner: the MIM cells, the amplifier bench, the comparator bench, a .noise run in each phase, and fixed-code runs of the whole channel for the charge in flight and the switches' charge. The model bench then reads the five-point charge step from the model and from the transistors (the charge bench's circuit at the model's code) and prints their worst difference (model_agreement) and the noise of a 256-cycle conversion (noise_256). ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. The long records run on the model alone: the reading over the residual at 96 and 128 cycles (doc/model_reading.rst) and the search threshold across a code boundary (doc/model_threshold.rst).
+model/ is the channel's error and noise model in Python. It steps the modulator cycle by cycle, writing the charge balance at G for each phase with finite amplifier gain (leakage and the parasitic gain error of the capacitance at G), the wiring between G and O, the replica's and the comparator's offsets, the switches' charge, the share of the electrode's and the array's charge still in flight at each phase end, and a seeded noise charge sized from .noise. Every parameter comes from block simulations made in the same call at the same corner: the MIM cells, the amplifier bench, the comparator bench, a .noise run in each phase, and fixed-code runs of the whole channel for the charge in flight and the switches' charge. The model bench then reads the five-point charge step from the model and from the transistors (the charge bench's circuit at the model's code) and prints their worst difference (model_agreement) and the noise of a 256-cycle conversion (noise_256). ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an estimate from .noise. In the CI run of 63842ad the model and the transistors agree within 0.939 fF at tt, and the noise of a 256-cycle conversion is 0.096 fF. The long records run on the model alone: the reading over the residual at 96 and 128 cycles (doc/model_reading.rst), which misses CFB/N by the 1.39 % that CFB's wiring adds and is listed as open, and the search threshold across a code boundary (doc/model_threshold.rst), which is met.
 
 ## Controller
 
-hake_ctrl is checked in two ways besides the channel benches, which run it in ngspice through d_cosim. The ctrl bench (`make logic`, benches/logic) compiles it with Icarus against a behavioural channel that keeps the transistor channel's timing: the strobe on the rising clock edge, BIT 20 ns later, INTRST resampled on the falling edge and the first decision after a reset forced to one. The testbench works out its own expected search and counts and checks the search at 1 fF either side of all 31 code boundaries with 0 and +/-23 mV of comparator offset, a sweep of r across the boundaries of codes 16 and 15 in 1 fF steps (the code must flip within 2 fF of r = 0), conversions of 96, 128 and 256 cycles, a start during a conversion, and a reset in every state. The reset test starts from unknown inputs and asserts rst_n again in every state, and counts every output that is not 0 or 1 afterwards. A signoff sim of the bench at commit af36523 gave 1761 checks with no failure and no unknown output.
+hake_ctrl is checked in two ways besides the channel benches, which run it in ngspice through d_cosim. The ctrl bench (`make logic`, benches/logic) compiles it with Icarus against a behavioural channel that keeps the transistor channel's timing: the strobe on the rising clock edge, BIT 20 ns later, INTRST resampled on the falling edge and the first decision after a reset forced to one. The testbench works out its own expected search and counts and checks the search at 1 fF either side of all 31 code boundaries with 0 and +/-23 mV of comparator offset, a sweep of r across the boundaries of codes 16 and 15 in 1 fF steps (the code must flip within 2 fF of r = 0), conversions of 96, 128 and 256 cycles, a start during a conversion, and a reset in every state. The reset test starts from unknown inputs and asserts rst_n again in every state, and counts every output that is not 0 or 1 afterwards. In the CI run of 63842ad it made 1761 checks with no failure, and the reset test found no unknown output.
 
-`make flow` takes hake_ctrl through the stock sky130hd OpenROAD flow into build/flow (flow/run.sh), stopping after the routed and filled block because the flow's own `make lvs` fails as installed. It then counts the router's DRC violations on the final database, antenna violations and unrouted nets, runs the platform's KLayout DRC, and times the routed netlist with OpenSTA one corner at a time (ss at 1.60 V and ff at 1.95 V, both -40 C, the kit's nearest views to the supply range) with a 5 % derate on the clock at 1 MHz. On the flow's own runs the block has 238 logic cells and no violation, with a worst setup slack of 2.709 ns and a worst hold slack of 0.251 ns.
+`make flow` takes hake_ctrl through the stock sky130hd OpenROAD flow into build/flow (flow/run.sh), stopping after the routed and filled block because the flow's own `make lvs` fails as installed. It then counts the router's DRC violations on the final database, antenna violations and unrouted nets, runs the platform's KLayout DRC, and times the routed netlist with OpenSTA one corner at a time (ss at 1.60 V and ff at 1.95 V, both -40 C, the kit's nearest views to the supply range) with a 5 % derate on the clock at 1 MHz. In the CI run of 63842ad the block has 238 logic cells and no violation, with a worst setup slack of 2.709 ns (slow view; 4.363 ns at the fast one) and a worst hold slack of 0.251 ns (fast view; 0.324 ns at the slow one).
 
 ![routed controller](doc/hake_ctrl_routed.png)
 
@@ -94,4 +98,4 @@ The tools are those of the machine image: ngspice 45 with its d_cosim libraries 
 
 ## Documents
 
-The design review and the notes on design failures are in doc/design_review.rst.
+The design review and the notes on design failures are in doc/design_review.rst, the datasheet in doc/datasheet.md, and the runs at the crossings of the corners in doc/crossings.rst.
