@@ -113,7 +113,7 @@ unit:
 	python3 -m unittest discover -s tests -t . -v
 
 test: unit netlists rtl layout
-	@mkdir -p build/signoff && git describe --always --dirty > build/signoff/revision
+	@mkdir -p build/signoff && { git describe --always --dirty 2> /dev/null || echo 'a tree outside git'; } > build/signoff/revision
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # doc/datasheet.md and its plots from the last `make test`, which leaves its runs in build/signoff
