@@ -539,7 +539,9 @@ Reset switch starved at the cold slow corner in mismatch
    4.9 fC, about 1 mV on O, and the 96-cycle conversion at tt reads the same code and count as
    before. While the reset empties CF1 from a rail, CF2, parked on VTRIP, pulls VTRIP down to
    0.17 to 0.25 V for about 0.3 us at ss_cold; it recovers before R falls in every run, and no row
-   checks it.
+   checks it. doc/crossings.rst holds the cal runs from before the change; the cal bench at the
+   five crossings rerun on the widened switch (single runs on the circuits of commit 63842ad)
+   ends at code 15 with 50 fF in 90.5 us at each of them.
 
 Control vector named like a node
    In the comparator bench a control vector called ``level`` took the waveform of the node of the
