@@ -266,6 +266,13 @@ def write(root, build, out):
         raise DatasheetError('no supply current in the run')
     supply = max(value for _, value in hake_values['supply_current'])
 
+    model_log = os.path.join(build, 'signoff', 'hake', 'spec', 'model', 'tt', 'command.log')
+    if not os.path.exists(model_log):
+        raise DatasheetError('%s is missing' % model_log)
+    cfb = read_post(model_log).get('cfb_ff')
+    if cfb is None:
+        raise DatasheetError('the model run gives no cfb_ff')
+
     plot_charge(build, out, plt)
     plot_conversion(hake_values, out, plt)
     plot_loop(build, out, plt)
@@ -278,6 +285,9 @@ def write(root, build, out):
         hake_verdict=hake_report.get('verdict'),
         integrator_verdict=integrator_report.get('verdict'),
         area=core_area,
+        cfb=cfb,
+        gain_pct=100 * (1 - 250 / cfb),
+        at_test=150 * (1 - 250 / cfb),
         supply=supply,
         table='\n'.join(lines),
     )
@@ -310,6 +320,9 @@ next N decisions. A conversion of N cycles with code C and a count of ones reads
     CX = 100 fF x C + 250 fF x (2 ones - N + 1) / N
 
 in units of the on-chip 50 fF MIM cell, within 250 fF / N of quantization (2.6 fF at 96 cycles).
+In the drawn core the five 50 fF cells of CFB and their wiring to G make {cfb:.1f} fF (the model
+bench's figure from the extracted netlist), so a residual read with 250 fF comes out {gain_pct:.2f} %
+low, {at_test:.1f} fF on the residual of 150 fF that the conversion row reads at 1.55 pF.
 
 ## Ports
 

@@ -23,6 +23,9 @@ next N decisions. A conversion of N cycles with code C and a count of ones reads
     CX = 100 fF x C + 250 fF x (2 ones - N + 1) / N
 
 in units of the on-chip 50 fF MIM cell, within 250 fF / N of quantization (2.6 fF at 96 cycles).
+In the drawn core the five 50 fF cells of CFB and their wiring to G make 253.5 fF (the model
+bench's figure from the extracted netlist), so a residual read with 250 fF comes out 1.39 %
+low, 2.1 fF on the residual of 150 fF that the conversion row reads at 1.55 pF.
 
 ## Ports
 
