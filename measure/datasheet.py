@@ -156,6 +156,12 @@ def corner_of(where):
     return where.split()[0]
 
 
+def save(figure, out, name, plt):
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, name))
+    plt.close(figure)
+
+
 def plot_charge(build, out, plt):
     folder, runs = cell_folders(build, 'charge')
     inputs = [-100, -50, 0, 50, 100]
@@ -171,9 +177,7 @@ def plot_charge(build, out, plt):
     axes.set_title('charge step at five inputs, 1.55 pF')
     axes.axhline(0, color='grey', linewidth=0.5)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, 'datasheet_charge.png'))
-    plt.close(figure)
+    save(figure, out, 'datasheet_charge.png', plt)
 
 
 def plot_conversion(values, out, plt):
@@ -198,9 +202,7 @@ def plot_conversion(values, out, plt):
     axes.set_ylabel('96-cycle reading error (fF)')
     axes.set_title('conversion error against electrode')
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, 'datasheet_conversion.png'))
-    plt.close(figure)
+    save(figure, out, 'datasheet_conversion.png', plt)
 
 
 def read_loop(path):
@@ -228,9 +230,7 @@ def plot_loop(build, out, plt):
     phase.set_xlabel('frequency (Hz)')
     gain.set_title('integrator loop gain at tt, 10 pF behind 2 kOhm')
     gain.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, 'datasheet_loop_gain.png'))
-    plt.close(figure)
+    save(figure, out, 'datasheet_loop_gain.png', plt)
 
 
 def area(report):
