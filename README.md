@@ -57,7 +57,7 @@ All figures below come from `bash .ci/run` on a clean clone of commit 63842ad (3
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns; no violation | 2.709 ns; 0.251 ns; 0 | slow and fast views | met (routed) |
 | parasitic_30p (stretch) | within +/-8 fF | -53.1 fF | tt | missed, gates nothing |
 
-The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so most corners give the same value; an earlier run of this design read one step lower at tt and 1.55 pF. Runs of the same circuits also differ slightly from one clean clone to the next: a second CI run, of commit c2ec911, which changes no circuit or bench, gave charge_linearity 0.102 fF, parasitic_shift 2.02 fF and the stretch row parasitic_30p -44.6 fF, and every other figure of the table the same. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.7 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (9.57 mV worst against 23 mV) and its decision time (5.75 ns at ss_cold, 6.34 ns worst over 20 samples there, against 6.9 ns), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), the controller's co-simulation, and the routed controller's KLayout DRC and electrical checks. signoff/hake.toml ends in SIGNOFF OPEN: its 49 rows pass, and three of its four planted faults are caught (the VBNC diode at minimum width by amp_swing_lv, the array's bit 1 copied from bit 0 by model_agreement, the controller's keep test written as more than 8 by logic_bench). The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration, which ends in SIGNOFF PASS.
+The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so most corners give the same value; an earlier run of this design read one step lower at tt and 1.55 pF. Runs of the same circuits also differ slightly from one clean clone to the next: a second CI run, of commit c2ec911, which changes no circuit or bench, gave charge_linearity 0.102 fF, parasitic_shift 2.02 fF and the stretch row parasitic_30p -44.6 fF, and the last one, of commit 0eeae95 (46 min, exit 0), gave 0.100 fF, 2.03 fF and -44.5 fF; every other figure of the table was the same in all three runs. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.7 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (9.57 mV worst against 23 mV) and its decision time (5.75 ns at ss_cold, 6.34 ns worst over 20 samples there, against 6.9 ns), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), the controller's co-simulation, and the routed controller's KLayout DRC and electrical checks. signoff/hake.toml ends in SIGNOFF OPEN: its 49 rows pass, and three of its four planted faults are caught (the VBNC diode at minimum width by amp_swing_lv, the array's bit 1 copied from bit 0 by model_agreement, the controller's keep test written as more than 8 by logic_bench). The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration, which ends in SIGNOFF PASS.
 
 The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, over the 4 minutes set for any bench at one corner, and is listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
 
