@@ -1,6 +1,6 @@
 # hake-sense
 
-hake-sense is a mutual-capacitance touch and proximity channel for SKY130, designed at transistor level. It measures the capacitance between a drive electrode (TX) and a sense electrode (RX), 0.3 to 2.9 pF behind up to 10 pF of sense-line parasitic, and turns it into a first-order delta-sigma bitstream. At power-up a five-step search nulls the untouched electrode with a 5-bit capacitor array, so the modulator only converts the residual, in steps of about 2 fF over 128 cycles. It runs from 1.62 to 1.98 V and -40 to 85 C at a 1 MHz clock.
+hake-sense is a mutual-capacitance touch and proximity channel for SKY130, designed at transistor level. It measures the capacitance between a drive electrode (TX) and a sense electrode (RX), 0.3 to 2.9 pF behind up to 10 pF of sense-line parasitic, and turns it into a first-order delta-sigma bitstream. At power-up a five-step search nulls the untouched electrode with a 5-bit capacitor array, so the modulator only converts the residual, in steps of 500 fF / N, about 3.9 fF over 128 cycles. It runs from 1.62 to 1.98 V and -40 to 85 C at a 1 MHz clock.
 
 The integrator is a parasitic-insensitive correlated-double-sampling circuit: CF2 holds the summing node G through the hold phase, so the sense line sees almost no voltage change between phases and its parasitic drops out of the reading. A StrongARM comparator closes the loop through a 250 fF feedback capacitor, and a SystemVerilog controller runs the search and counts the ones.
 
