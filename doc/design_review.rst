@@ -487,9 +487,11 @@ Parasitic shift grows at a slower clock
    At 500 kHz the 10 pF parasitic shift is larger than at 1 MHz (3.01 against 0.82 fF at tt,
    2.05 against 0.21 fF at ss_cold), which settling cannot explain. A term that grows with the
    length of a phase, such as leakage on a held node, would fit, but it has not been traced. Both
-   figures are inside the 8 fF limit.
+   figures are inside the 8 fF limit. The reading counts the cycle in which the cp switch opens
+   among the cycles with cp, which adds 1 to 3 fF at 1 MHz (run of 93887f2); that share has
+   not been separated out at 500 kHz.
 
-Spurious integrator reset in a model run
+Spurious integrator reset under the trapezoidal rule
    In one fixed-code run of the model's channel deck with the trapezoidal rule and 10 ns / 50 ns
    steps, the single time step that spanned the rise of phase 1 left the INTRST resampler's slave
    latch and the set latch near their switching points, and R then stayed high through one phase 1
@@ -498,7 +500,11 @@ Spurious integrator reset in a model run
    under 1 uA. The same run with gear, with a 20 ns step limit or with trtol=1 had no extra reset,
    and about 50 trapezoidal channel runs of the present circuit (codes, cp and clock offsets at tt,
    and one each at ss_cold and ff_hot) showed none. The model's decks integrate with gear. The
-   channel benches still use the trapezoidal rule, and none of their runs has shown it. The
+   channel benches still use the trapezoidal rule. In the clean-clone CI run of 93887f2 the
+   parasitic bench at tt showed it once: R high through the phase 1 of the cycle from 119.0 us
+   with INTRST low, that cycle's step 9 % high, and parasitic_shift -6.27 fF. The same deck, run
+   by hand in the compatibility mode that signoff selects, read 1.08 fF with gear and had no
+   extra reset. This stays open until the channel benches move to gear. The
    resampler's master node has no defined level before the first phase 1, so R is high through
    the first phase 1 after power-up, before any reset is asked for.
 

@@ -32,16 +32,16 @@ The reading of a conversion of N cycles with code C and a count of ones is 100 f
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of commit 63842ad (35 min 34 s on 8 cores, 28 min of it in the spec check of signoff/hake.toml), and doc/datasheet.md gives every row of that run with its corner and source. The channel benches (channel, charge, convert, parasitic, cal, supply) and the stability bench simulate the drawn integrator from its extracted netlist and every other block from its schematic; signoff's table calls such a mixed run "schematic" because not every cell is drawn. The block benches simulate schematics, the model bench runs the Python model beside the transistors, and the logic rows come from Icarus and the routed controller. Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
+All figures below come from `bash .ci/run` on a clean clone of commit 93887f2 with an empty HOME (35 min 54 s on 8 cores, 29 min of it in the spec check of signoff/hake.toml, and 236 min 46 s of processor time, the user plus system time of `time bash .ci/run`, over the 150 minutes allowed for CI and listed in signoff/pending as ci_time), and doc/datasheet.md gives every row of that run with its corner and source. The channel benches (channel, charge, convert, parasitic, cal, supply) and the stability bench simulate the drawn integrator from its extracted netlist and every other block from its schematic; signoff's table calls such a mixed run "schematic" because not every cell is drawn. The block benches simulate schematics, the model bench runs the Python model beside the transistors, and the logic rows come from Icarus and the routed controller. Each row is the worst value over the corners it runs at: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The bench's drive and sense lines and cp are kit resistors and capacitors, so at ss_cold the electrode's RC is about 1.35 times the specification's, and the ss_cold rows are judged on that harsher electrode.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt: 128-cycle code after the search, 1.55 pF | within +/-10 fF | -1.17 fF | tt | met (drawn integrator) |
 | function: the same at every corner | within +/-10 fF | -1.17 fF | every corner | met (drawn integrator) |
-| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.113 fF | ff_hot | met (drawn integrator) |
+| charge_linearity: fit residual of the step at five inputs | at most 3 fF | 0.103 fF | ff_hot | met (drawn integrator) |
 | conversion: 96 cycles at the cal point plus 100 fF | within +/-10 fF | -1.56 fF | every corner | met (drawn integrator) |
 | conversion_range (own row): the same at 0.35 and 2.85 pF | within +/-10 fF | +3.65 fF | ss_cold, 2.85 pF | met (drawn integrator) |
-| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | 2.05 fF | ff_hot | met (drawn integrator) |
+| parasitic_shift: 10 pF behind 2 kOhm against none | within +/-8 fF | -6.27 fF | tt | met (drawn integrator); the tt figure is a simulation artefact, see below |
 | cal_time and cal_residual at 1.55 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | every corner | met (drawn integrator) |
 | cal_time_ends and cal_residual_ends at 0.35 and 2.85 pF | 100 us; -25 to 125 fF | 90.5 us; 50 fF | tt | met (drawn integrator) |
 | cal_residual_mismatch (own row): 8 mismatch samples at 1.55 pF | -25 to 125 fF | 50 fF in every sample | tt | met (drawn integrator) |
@@ -51,13 +51,13 @@ All figures below come from `bash .ci/run` on a clean clone of commit 63842ad (3
 | pm_phase1, hold phase | at least 55 deg | 92.0 deg | ss_cold | met (drawn integrator) |
 | pm_phase2, integrate phase | at least 55 deg | 101.6 deg | ss_cold | met (drawn integrator) |
 | supply_current at 1 MHz | at most 100 uA | 83.3 uA | tt | met (drawn integrator) |
-| model_agreement: five-point step, model against transistors | at most 4 fF | 0.939 fF | tt | met (model) |
+| model_agreement: five-point step, model against transistors | at most 4 fF | 0.938 fF | tt | met (model) |
 | noise_256 (stretch): 256-cycle conversion, estimated from .noise | at most 1 fF | 0.096 fF | tt | met (model) |
 | logic_bench and logic_reset | 0 failures; 0 unknown outputs | 0; 0 | Icarus | met (RTL) |
 | flow_setup, flow_hold, flow_violations | slack at least 0 ns; no violation | 2.709 ns; 0.251 ns; 0 | slow and fast views | met (routed) |
-| parasitic_30p (stretch) | within +/-8 fF | -53.1 fF | tt | missed, gates nothing |
+| parasitic_30p (stretch) | within +/-8 fF | -44.5 fF | tt | missed, gates nothing |
 
-The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so most corners give the same value; an earlier run of this design read one step lower at tt and 1.55 pF. Runs of the same circuits also differ slightly from one clean clone to the next: a second CI run, of commit c2ec911, which changes no circuit or bench, gave charge_linearity 0.102 fF, parasitic_shift 2.02 fF and the stretch row parasitic_30p -44.6 fF, and the last one, of commit 0eeae95 (46 min, exit 0), gave 0.100 fF, 2.03 fF and -44.5 fF; every other figure of the table was the same in all three runs. The project's own rows on the block benches are all met in the same run: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.7 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (9.57 mV worst against 23 mV) and its decision time (5.75 ns at ss_cold, 6.34 ns worst over 20 samples there, against 6.9 ns), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), the controller's co-simulation, and the routed controller's KLayout DRC and electrical checks. signoff/hake.toml ends in SIGNOFF OPEN: its 49 rows pass, and three of its four planted faults are caught (the VBNC diode at minimum width by amp_swing_lv, the array's bit 1 copied from bit 0 by model_agreement, the controller's keep test written as more than 8 by logic_bench). The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration, which ends in SIGNOFF PASS.
+The conversion readings are quantized in steps of 5.2 fF (twice CFB over 96 cycles), so most corners give the same value; an earlier run of this design read one step lower at tt and 1.55 pF. Runs of the same circuits also differ slightly from one clean clone to the next: three earlier CI runs with the same circuits and benches, of commits 63842ad, c2ec911 and 0eeae95, gave charge_linearity 0.113, 0.102 and 0.100 fF, parasitic_shift 2.05, 2.02 and 2.03 fF (at ff_hot), the stretch row parasitic_30p -53.1, -44.6 and -44.5 fF, and model_agreement 0.939 fF each time; every other figure of the table was the same in all four runs. The tt figure of parasitic_shift in the run of 93887f2 comes from the simulation, not the circuit. In the cycle from 119.0 us of that bench the integrator reset R stayed high through phase 1 with INTRST low, the trapezoidal-rule event of the hake-sense design review (Design failures met on the way, "Spurious integrator reset under the trapezoidal rule"), and that cycle's step read 9 % high. The same deck, run by hand in the compatibility mode that signoff's runs select (ngbehavior=hsa, which gives -6.27 fF again with the trapezoidal rule), read 1.08 fF with gear integration and had no extra reset. The bench's reading also counts the cycle in which the cp switch opens, three quarters of the way through it and after the middle where the setting is read, among the cycles with cp. Without that cycle the shift reads -0.77 fF at ff_hot, -0.88 fF at ss_cold, -0.64 fF at tt with gear and -7.96 fF in the tt run with the extra reset. Neither has been changed yet; both are listed in signoff/pending (spurious_reset, parasitic_switch_cycle). The project's own rows on the block benches are all met in the run of 93887f2: the non-overlap gaps (13.99 to 24.99 ns), the switch order at each phase end and at the end of the reset (at least 0.118 ns), the TX dead time (at least 13.7 ns, with no overlap), the reset timing sweep (no overwritten or unforced decision), the comparator's offset over 20 mismatch samples (9.57 mV worst against 23 mV) and its decision time (5.75 ns at ss_cold, 6.34 ns worst over 20 samples there, against 6.9 ns), its decisions and set input, the bias headrooms and settling, the array's bits against cells of their own kind (within 0.004 fF), the controller's co-simulation, and the routed controller's KLayout DRC and electrical checks. signoff/hake.toml ends in SIGNOFF OPEN: its 49 rows pass, and three of its four planted faults are caught (the VBNC diode at minimum width by amp_swing_lv, the array's bit 1 copied from bit 0 by model_agreement, the controller's keep test written as more than 8 by logic_bench). The amplifier's current source at twice its multiplier is no longer caught by supply_current, because the channel benches take the drawn amplifier and signoff refuses an extraction that does not match the patched schematic; it is listed in signoff/pending, and the same slip is caught by LVS in the integrator's own configuration, which ends in SIGNOFF PASS.
 
 The channel bench took 557 s of analysis at ss_cold on one thread for the circuits of commit cfcd018, over the 4 minutes set for any bench at one corner, and is listed as open with the attempts to shorten it. The crossings of the corners are recorded in doc/crossings.rst.
 

@@ -11,7 +11,7 @@ a 5-bit array of 100 fF units subtracts the untouched electrode's baseline, whic
 search finds at power-up.
 
 Every figure on this page comes from the `signoff run` of every configuration at revision
-63842ad (signoff/hake.toml: OPEN, signoff/hake_integrator.toml: PASS).
+93887f2 (signoff/hake.toml: OPEN, signoff/hake_integrator.toml: PASS).
 
 ## Operation
 
@@ -72,9 +72,9 @@ has no periodic noise analysis.
 
 | row | quantity | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| charge_linearity | extracted core: worst linear-fit residual of the per-cycle charge step at five inputs within 100 fF of the cal point | at most 3 fF | 0.113 fF | ff_hot cp=10p cx=1.55p | extracted core | met |
+| charge_linearity | extracted core: worst linear-fit residual of the per-cycle charge step at five inputs within 100 fF of the cal point | at most 3 fF | 0.103 fF | ff_hot cp=10p cx=1.55p | extracted core | met |
 | conversion | extracted core: a 96-cycle bitstream at the cal point plus 100 fF, read against the electrode | within +/-10 fF | -1.56 fF | tt cp=10p cx=1.55p | extracted core | met |
-| parasitic_shift | step at the cal point plus 100 fF, sense-side parasitic 10 pF against none, behind 2 kOhm | within +/-8 fF | 2.05 fF | ff_hot cp=10p cx=1.55p | extracted core | met |
+| parasitic_shift | step at the cal point plus 100 fF, sense-side parasitic 10 pF against none, behind 2 kOhm | within +/-8 fF | -6.27 fF | tt cp=10p cx=1.55p | extracted core | met |
 | cal_time | start-up search done after reset, electrode 1.55 pF | at most 100 us | 90.5 us | tt cp=10p cx=1.55p | extracted core | met |
 | cal_residual | electrode less the nulled baseline after the search, 1.55 pF | -25 to 125 fF | 50 fF | tt cp=10p cx=1.55p | extracted core | met |
 | cal_time_ends | start-up search at the ends of the electrode range | at most 100 us | 90.5 us | tt cp=10p cx=0.35p | extracted core | met |
@@ -86,14 +86,14 @@ has no periodic noise analysis.
 | supply_current | average VDD current of the converting channel at 1 MHz | at most 100 uA | 83.3 uA | tt fclk=1meg | extracted core | met |
 | function_tt | whole channel after the start-up search: a 128-cycle code read against the electrode | within +/-10 fF | -1.17 fF | tt cp=10p cx=1.55p | extracted core | met |
 | function | whole channel after the start-up search: a 128-cycle code read against the electrode | within +/-10 fF | -1.17 fF | tt cp=10p cx=1.55p | extracted core | met |
-| model_agreement | worst difference of the five-point charge step, model against transistors | at most 4 fF | 0.939 fF | tt | model | met |
+| model_agreement | worst difference of the five-point charge step, model against transistors | at most 4 fF | 0.938 fF | tt | model | met |
 | logic_bench | self-checking controller bench, failed checks | at most 0 | 0 | tt | RTL | met |
 | logic_reset | outputs unknown after reset, Icarus | at most 0 | 0 | tt | RTL | met |
 | flow_setup | worst setup slack of the routed controller | at least 0 ns | 2.71 ns | tt | routed netlist | met |
 | flow_hold | worst hold slack of the routed controller | at least 0 ns | 0.251 ns | tt | routed netlist | met |
 | flow_violations | routing and design-rule violations of the routed controller | at most 0 | 0 | tt | routed netlist | met |
 | noise_256 | input-referred noise of a 256-cycle conversion, model estimated from .noise | at most 1 fF | 0.0957 fF | tt | model | met (stretch) |
-| parasitic_30p | parasitic shift with 30 pF behind 2 kOhm | within +/-8 fF | -53.1 fF | tt cp=30p cx=1.55p | extracted core | missed (stretch) |
+| parasitic_30p | parasitic shift with 30 pF behind 2 kOhm | within +/-8 fF | -44.5 fF | tt cp=30p cx=1.55p | extracted core | missed (stretch) |
 | bias_headroom_below | VTRIP less the input device's drain X, room for the settled excursion of O of 0.2 V below VTRIP (hake-sense design review, R8) and 0.15 V across the NMOS cascode, below which the gain falls 6 dB | at least 0.35 V | 0.391 V | ff_hot | schematic | met |
 | bias_headroom_above | the PMOS drain Y less VTRIP, room for the same 0.2 V of excursion above VTRIP and 0.15 V across the PMOS cascode | at least 0.35 V | 0.766 V | ss_cold | schematic | met |
 | bias_input_drain | drain of the input device, which works in weak inversion and stays saturated above three thermal voltages (93 mV at 85 C) | at least 0.09 V | 0.103 V | ss_cold | schematic | met |
